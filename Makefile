@@ -1,0 +1,53 @@
+# obrail: CSSAL cells on IHP SG13G2
+
+CELLS   := cssal_buf_1 cssal_and2_1
+PYTHON  ?= python3
+SIGNOFF ?= signoff
+CONFIG  := signoff/obrail.toml
+
+export PDK_ROOT ?= /opt/pdk
+# the kit's .spiceinit and xschemrc read PDK
+export PDK := ihp-sg13g2
+
+NETLISTS := $(CELLS:%=build/netlist/%.spice)
+GDS      := $(CELLS:%=build/gds/%.gds)
+LEFS     := $(CELLS:%=build/lef/%.lef) build/lef/obrail_site.lef
+
+.PHONY: all views netlists layout lef extract signoff test clean
+
+all: views signoff
+
+views: $(NETLISTS) $(GDS) $(LEFS)
+
+# schematics to SPICE
+build/netlist/%.spice: cells/%.sch cells/%.sym tools/netlist.sh
+	@mkdir -p $(@D)
+	tools/netlist.sh $< $@
+
+# layout and LEF from the generators
+build/gds/%.gds build/lef/%.lef: layout/*.py
+	$(PYTHON) -m layout.generate --gds build/gds --lef build/lef $*
+
+build/lef/obrail_site.lef: layout/*.py
+	$(PYTHON) -m layout.generate --lef build/lef --site
+
+# refresh the committed views from a build
+netlists: $(NETLISTS)
+	cp $^ netlist/
+
+lef: $(LEFS)
+	cp $^ lef/
+
+layout: $(GDS)
+
+extract: views
+	$(SIGNOFF) extract $(CONFIG)
+
+signoff: views
+	$(SIGNOFF) run $(CONFIG)
+
+test: extract
+	$(PYTHON) -m pytest -q tests
+
+clean:
+	rm -rf build

@@ -1,0 +1,55 @@
+"""Write the GDS and LEF of obrail cells: python3 -m layout.generate CELL ..."""
+
+import argparse
+import importlib
+import sys
+from pathlib import Path
+
+import klayout.db as db
+
+from . import lef, template
+from .tech import DBU, Canvas
+
+CELLS = ("cssal_buf_1", "cssal_and2_1")
+
+
+def build(name):
+    module = importlib.import_module(f"layout.{name}")
+    layout = db.Layout()
+    layout.dbu = DBU
+    canvas = Canvas(layout, name)
+    width = template.draw(canvas, module.SITES)
+    module.draw(canvas, width)
+    template.tap_contacts(canvas, width)
+    return layout, canvas.cell, module
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python3 -m layout.generate")
+    parser.add_argument("cells", nargs="*")
+    parser.add_argument("--gds", type=Path)
+    parser.add_argument("--lef", type=Path)
+    parser.add_argument("--site", action="store_true", help="write obrail_site.lef")
+    args = parser.parse_args(argv)
+
+    if args.site:
+        if not args.lef:
+            parser.error("--site needs --lef")
+        args.lef.mkdir(parents=True, exist_ok=True)
+        (args.lef / "obrail_site.lef").write_text(lef.site())
+
+    for name in args.cells:
+        if name not in CELLS:
+            parser.error(f"unknown cell {name}")
+        layout, cell, module = build(name)
+        if args.gds:
+            args.gds.mkdir(parents=True, exist_ok=True)
+            layout.write(str(args.gds / f"{name}.gds"))
+        if args.lef:
+            args.lef.mkdir(parents=True, exist_ok=True)
+            (args.lef / f"{name}.lef").write_text(lef.macro(layout, cell, module.PORTS))
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,121 @@
+"""Output stage shared by every CSSAL cell.
+
+The bridge MN7 sits next to the lower VSS rail, the hold pair MN1/MN2 above
+it, then the PMOS pair MP2/MP3 at the foot of the n-well with MP1 standing on
+their common source P. Y runs up the left side and Y_N up the right side as
+mirror images, except for the one crossing of the cross-coupled gates.
+"""
+
+from .devices import CONT, GATE_L, m1, m1_contact, poly, poly_contact, rotated, strip, via1
+from .tech import RULES
+from .template import T
+
+# rows, bottom up (um)
+BRIDGE_Y = 0.50          # MN7 Activ bottom
+BRIDGE_RUN_Y = 1.05      # DISCHG poly from MN7 out to its contacts
+HOLD_Y = 1.49            # MN1/MN2 Activ bottom
+CROSS_Y = 2.03           # Y to the MN2/MP3 gate
+CROSS_N_Y = 2.37         # Y_N to the MN1/MP2 gate
+PMOS_Y = 2.61            # MP2/MP3 Activ bottom
+MP1_GATE_Y = 3.335
+MP1_TOP = 3.74
+NTAP_Y = 4.60
+NTAP_SIZE = 0.36
+JOG_Y = 3.90             # Y and Y_N step out to the network columns
+
+# columns, from the cell centre (um)
+GATE_X = 0.285           # hold and PMOS gates
+RAIL_X = 0.74            # Y and Y_N through the output stage
+BRIDGE_X = 0.34          # MN7 contacts
+RISER_X = 1.12           # DISCHG risers from MN7
+MP1_PAD_X = 0.37
+
+PMOS_W = 0.3
+HOLD_W = 0.3
+
+
+def draw(canvas, c, network_x):
+    """Draw the output stage around centre x c.
+
+    network_x is the offset from c of the Y and Y_N columns in the network
+    above; the rails step out to it at JOG_Y.
+    """
+    phase = T["phase_y"]
+
+    # MN7 bridge, Y left and Y_N right of its gate
+    y_bridge = strip(canvas, BRIDGE_Y, [(c, 0.3)], [c - BRIDGE_X, c + BRIDGE_X],
+                     endcaps={0: (0.0, BRIDGE_RUN_Y - BRIDGE_Y - 0.3 - RULES["Gat.c"])})
+    bridge_cy = y_bridge[c - BRIDGE_X]
+    for x in (c - BRIDGE_X, c + BRIDGE_X):
+        m1_contact(canvas, x, bridge_cy)
+    m1(canvas, c - RAIL_X, bridge_cy, c - BRIDGE_X, bridge_cy)
+    m1(canvas, c + BRIDGE_X, bridge_cy, c + RAIL_X, bridge_cy)
+
+    # DISCHG from MN7 out to both risers
+    poly(canvas, c - RISER_X, BRIDGE_RUN_Y, c + RISER_X, BRIDGE_RUN_Y)
+    for side in (-1, 1):
+        x = c + side * RISER_X
+        poly_contact(canvas, x, BRIDGE_RUN_Y)
+        m1(canvas, x, BRIDGE_RUN_Y, x, phase["DISCHG"])
+        m1_contact(canvas, x, BRIDGE_RUN_Y)
+        via1(canvas, x, phase["DISCHG"])
+
+    # hold pair MN1 (gate Y_N) and MN2 (gate Y), VSS in the middle
+    hold_cy = strip(canvas, HOLD_Y, [(c - GATE_X, HOLD_W), (c + GATE_X, HOLD_W)],
+                    [c - RAIL_X, c, c + RAIL_X])
+    hold_y = hold_cy[c]
+    for x in (c - RAIL_X, c, c + RAIL_X):
+        m1_contact(canvas, x, hold_y)
+    m1(canvas, c, 0.0, c, hold_y)
+
+    # PMOS pair MP2 (gate Y_N) and MP3 (gate Y), common source P in the middle
+    pmos_cy = strip(canvas, PMOS_Y, [(c - GATE_X, PMOS_W), (c + GATE_X, PMOS_W)],
+                    [c - RAIL_X, c + RAIL_X])
+    pmos_y = pmos_cy[c - RAIL_X]
+    for x in (c - RAIL_X, c + RAIL_X):
+        m1_contact(canvas, x, pmos_y)
+
+    # shared gates of each inverter, hold row to PMOS row
+    for x in (c - GATE_X, c + GATE_X):
+        canvas.box("GatPoly", x - GATE_L / 2, HOLD_Y + HOLD_W,
+                   x + GATE_L / 2, PMOS_Y)
+
+    # cross-coupling: Y onto the right gate, Y_N onto the left gate
+    poly_contact(canvas, c + GATE_X, CROSS_Y)
+    m1(canvas, c - RAIL_X, CROSS_Y, c + GATE_X, CROSS_Y)
+    m1_contact(canvas, c + GATE_X, CROSS_Y, along="x")
+    poly_contact(canvas, c - GATE_X, CROSS_N_Y)
+    m1(canvas, c - GATE_X, CROSS_N_Y, c + RAIL_X, CROSS_N_Y)
+    m1_contact(canvas, c - GATE_X, CROSS_N_Y, along="x")
+
+    # rails up the sides and out to the network columns
+    for side in (-1, 1):
+        x = c + side * RAIL_X
+        m1(canvas, x, bridge_cy, x, JOG_Y)
+        m1(canvas, x, JOG_Y, c + side * network_x, JOG_Y)
+
+    # MP1 on P, with DISCHG pads either side and VPC at its head
+    vpc_y = MP1_TOP - RULES["Cnt.c"] - CONT / 2
+    rotated(canvas, c, PMOS_Y + PMOS_W, MP1_TOP, 0.3, MP1_GATE_Y, contacts=[vpc_y])
+    poly(canvas, c - MP1_PAD_X, MP1_GATE_Y, c + MP1_PAD_X, MP1_GATE_Y)
+    pad_y = MP1_GATE_Y + 0.085
+    for side in (-1, 1):
+        x = c + side * MP1_PAD_X
+        poly_contact(canvas, x, pad_y)
+        via1(canvas, x, phase["DISCHG"])
+        canvas.box("Metal1", x - 0.105, phase["DISCHG"] - 0.145, x + 0.105, pad_y + 0.23)
+
+    # VPC from MP1 up to its line and on to the n-well tap
+    m1_contact(canvas, c, vpc_y)
+    m1(canvas, c, vpc_y, c, NTAP_Y)
+    via1(canvas, c, phase["VPC"])
+    canvas.centered("Activ", c, NTAP_Y, NTAP_SIZE)
+    canvas.centered("Cont", c, NTAP_Y, CONT)
+    m1_contact(canvas, c, NTAP_Y)
+
+    # pSD over the PMOS and MP1, clear of the n-well tap
+    half = RAIL_X + CONT / 2 + RULES["Cnt.c"] + RULES["pSD.c"]
+    canvas.box("pSD", c - half, PMOS_Y - RULES["pSD.i"],
+               c + half, MP1_TOP + RULES["pSD.c"])
+
+    return {"rail_bottom": bridge_cy}

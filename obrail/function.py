@@ -1,0 +1,195 @@
+"""Logic function check of a CSSAL cell netlist in adiabatic operation."""
+
+import argparse
+import itertools
+import sys
+import tempfile
+from collections.abc import Callable, Sequence
+from dataclasses import dataclass
+from pathlib import Path
+
+import numpy as np
+
+from obrail import ngspice, phases
+
+CELLS: dict[str, tuple[tuple[str, ...], Callable[..., int]]] = {
+    "cssal_buf_1": (("A",), lambda a: a),
+    "cssal_and2_1": (("A", "B"), lambda a, b: a & b),
+}
+SHARED_PORTS = ("Y", "Y_N", "VPC", "DISCHG", "EVAL", "CX", "VSS")
+
+PERIOD = 80e-9
+MAX_STEP = PERIOD / 2000
+LOAD = 2e-15
+HIGH = 0.9
+LOW = 0.1
+
+# tt corner of signoff/obrail.limits.toml, where ngspice alone would use 27 C
+VDD = 1.2
+CORNER = "tt"
+TEMPERATURE = 25.0
+
+# MOS models that the kit defines as subcircuits
+SUBCIRCUIT_MODELS = {"sg13_lv_nmos", "sg13_lv_pmos"}
+
+
+@dataclass(frozen=True)
+class Level:
+    vector: tuple[int, ...]
+    expected: int
+    high: float
+    low: float
+    vdd: float
+
+    @property
+    def passed(self) -> bool:
+        return self.high >= HIGH * self.vdd and self.low <= LOW * self.vdd
+
+    def describe(self, inputs: Sequence[str]) -> str:
+        bits = " ".join(f"{name}={bit}" for name, bit in zip(inputs, self.vector))
+        high_rail, low_rail = ("Y", "Y_N") if self.expected else ("Y_N", "Y")
+        verdict = "pass" if self.passed else "MISS"
+        return (f"{bits}  Y={self.expected}  "
+                f"{high_rail} min {self.high:.4f} V ({100 * self.high / self.vdd:.2f}%)  "
+                f"{low_rail} max {self.low:.4f} V ({100 * self.low / self.vdd:.2f}%)  {verdict}")
+
+
+def ports(cell: str) -> list[str]:
+    inputs, _ = CELLS[cell]
+    return phases.rails(inputs) + list(SHARED_PORTS)
+
+
+def input_vectors(cell: str) -> list[tuple[int, ...]]:
+    inputs, _ = CELLS[cell]
+    return list(itertools.product((0, 1), repeat=len(inputs)))
+
+
+def hold_window(cycle: int, period: float) -> tuple[float, float]:
+    """Middle half of the hold phase, which runs from T/2 to 3T/4 of the cycle."""
+    start = (cycle + 1 / 2) * period
+    return start + period / 16, start + 3 * period / 16
+
+
+def judge(time: np.ndarray, y: np.ndarray, y_n: np.ndarray, window: tuple[float, float],
+          expected: int, vdd: float, vector: tuple[int, ...] = ()) -> Level:
+    start, end = window
+    inside = (time >= start) & (time <= end)
+    if np.count_nonzero(inside) < 2:
+        raise ValueError(f"fewer than two time points between {start:.6g} s and {end:.6g} s")
+
+    # the window edges are interpolated, so a coarse step cannot skip them
+    def samples(rail):
+        return np.concatenate([rail[inside], np.interp([start, end], time, rail)])
+
+    high, low = (y, y_n) if expected else (y_n, y)
+    return Level(vector=tuple(vector), expected=expected,
+                 high=float(samples(high).min()), low=float(samples(low).max()), vdd=vdd)
+
+
+def logical_lines(text: str) -> list[str]:
+    lines: list[str] = []
+    last = None
+    for line in text.splitlines():
+        if line.startswith("+") and last is not None:
+            lines[last] += " " + line[1:].strip()
+            continue
+        lines.append(line)
+        if line.strip() and not line.lstrip().startswith("*"):
+            last = len(lines) - 1
+    return lines
+
+
+def simulation_netlist(cell: str, netlist: Path, folder: Path) -> Path:
+    """Copy of the netlist that ngspice can run, after its port order is checked."""
+    netlist = Path(netlist)
+    if not netlist.is_file():
+        raise ngspice.SimulationError(f"{netlist}: netlist not found")
+
+    lines = logical_lines(netlist.read_text())
+
+    # port order
+    headers = [line.split() for line in lines if line.lstrip().lower().startswith(".subckt ")]
+    header = next((fields for fields in headers if len(fields) > 1 and fields[1].lower() == cell.lower()), None)
+    if header is None:
+        raise ngspice.SimulationError(f"{netlist}: no .subckt {cell}")
+    found = [field.upper() for field in header[2:] if "=" not in field]
+    if found != ports(cell):
+        raise ngspice.SimulationError(f"{netlist}: ports {' '.join(found)} are not {' '.join(ports(cell))}")
+
+    # LVS and extracted netlists call the kit's MOS devices with M cards, but
+    # ngspice only finds them as subcircuits, so those cards get an X in front.
+    converted = []
+    for line in lines:
+        fields = line.split()
+        if len(fields) > 5 and fields[0][0] in "Mm" and fields[5].lower() in SUBCIRCUIT_MODELS:
+            line = "X" + line.lstrip()
+        converted.append(line)
+
+    folder.mkdir(parents=True, exist_ok=True)
+    copy = folder / f"{cell}.spice"
+    copy.write_text("\n".join(converted) + "\n")
+    return copy
+
+
+def bench(cell: str, vectors: Sequence[Sequence[int]]) -> str:
+    inputs, _ = CELLS[cell]
+    lines = [
+        phases.sources(PERIOD, VDD, inputs, vectors),
+        "VVSS VSS 0 0",
+        f"X{cell} {' '.join(ports(cell))} {cell}",
+        f"CY Y VSS {LOAD:g}",
+        f"CY_N Y_N VSS {LOAD:g}",
+    ]
+    return "\n".join(lines) + "\n"
+
+
+def check(cell: str, netlist: Path, folder: Path) -> list[Level]:
+    if cell not in CELLS:
+        raise ValueError(f"unknown cell {cell}, expected one of {', '.join(CELLS)}")
+    inputs, function = CELLS[cell]
+    vectors = input_vectors(cell)
+
+    # The leading cycle repeats the last vector, so the first judged cycle
+    # starts from a settled cell and not from power-up.
+    sequence = [vectors[-1]] + vectors
+    stop = len(sequence) * PERIOD
+    folder = Path(folder)
+    waves = ngspice.run(bench(cell, sequence), ["v(Y)", "v(Y_N)"], stop, MAX_STEP, folder,
+                        includes=[simulation_netlist(cell, netlist, folder)],
+                        corner=CORNER, temperature=TEMPERATURE,
+                        title=f"{cell} function")
+
+    levels = []
+    for cycle, vector in enumerate(sequence[1:], start=1):
+        levels.append(judge(waves.time, waves["v(Y)"], waves["v(Y_N)"], hold_window(cycle, PERIOD),
+                            function(*vector), VDD, vector))
+    return levels
+
+
+def main(argv: Sequence[str] | None = None) -> int:
+    parser = argparse.ArgumentParser(prog="python3 -m obrail.function",
+                                     description="Check the logic function of a CSSAL cell netlist.")
+    parser.add_argument("cell", choices=sorted(CELLS))
+    parser.add_argument("netlist", type=Path)
+    parser.add_argument("--work", type=Path, help="keep the deck, log and vectors in this folder")
+    arguments = parser.parse_args(argv)
+
+    inputs, _ = CELLS[arguments.cell]
+    try:
+        if arguments.work:
+            levels = check(arguments.cell, arguments.netlist, arguments.work)
+        else:
+            with tempfile.TemporaryDirectory(prefix="obrail-function-") as folder:
+                levels = check(arguments.cell, arguments.netlist, Path(folder))
+    except (ngspice.SimulationError, ValueError) as error:
+        print(f"{arguments.cell}: check failed: {error}", file=sys.stderr)
+        return 2
+
+    for level in levels:
+        print(f"{arguments.cell}  {level.describe(inputs)}")
+    misses = sum(not level.passed for level in levels)
+    return 1 if misses else 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,61 @@
+"""Four-phase PWL sources for CSSAL benches."""
+
+from collections.abc import Sequence
+
+# (fraction of the period, fraction of VDD) for one cycle
+CLOCK = ((0, 0), (1 / 4, 0), (1 / 2, 1), (3 / 4, 1), (1, 0))
+DISCHARGE = ((0, 0), (1 / 8, 1), (3 / 16, 1), (1 / 4, 0), (1, 0))
+RAMP = ((0, 0), (1 / 4, 1), (1 / 2, 1), (3 / 4, 0), (1, 0))
+IDLE = ((0, 0), (1, 0))
+
+CONTROLS = {"VPC": CLOCK, "DISCHG": DISCHARGE, "EVAL": RAMP, "CX": RAMP}
+
+
+def rails(inputs: Sequence[str]) -> list[str]:
+    return [rail for name in inputs for rail in (name, name + "_N")]
+
+
+def cycle_shapes(inputs: Sequence[str], vector: Sequence[int]) -> dict[str, tuple]:
+    if len(vector) != len(inputs):
+        raise ValueError(f"vector {tuple(vector)} does not match inputs {tuple(inputs)}")
+
+    shapes = dict(CONTROLS)
+    for name, bit in zip(inputs, vector):
+        if bit not in (0, 1):
+            raise ValueError(f"input {name} must be 0 or 1, got {bit!r}")
+        shapes[name] = RAMP if bit else IDLE
+        shapes[name + "_N"] = IDLE if bit else RAMP
+    return shapes
+
+
+def waveforms(period: float, vdd: float, inputs: Sequence[str],
+              vectors: Sequence[Sequence[int]]) -> dict[str, list[tuple[float, float]]]:
+    if not vectors:
+        raise ValueError("at least one input vector is needed")
+
+    points: dict[str, list[tuple[float, float]]] = {}
+    for cycle, vector in enumerate(vectors):
+        for node, shape in cycle_shapes(inputs, vector).items():
+            trace = points.setdefault(node, [])
+            for fraction, level in shape:
+                time = (cycle + fraction) * period
+                # every shape starts and ends at 0, so the joint between cycles is shared
+                if trace and time <= trace[-1][0]:
+                    continue
+                trace.append((time, level * vdd))
+    return points
+
+
+def pwl(points: Sequence[tuple[float, float]], per_line: int = 6) -> str:
+    pairs = [f"{time:.9g} {value:.9g}" for time, value in points]
+    lines = [" ".join(pairs[i:i + per_line]) for i in range(0, len(pairs), per_line)]
+    return "PWL(" + "\n+ ".join(lines) + ")"
+
+
+def sources(period: float, vdd: float, inputs: Sequence[str],
+            vectors: Sequence[Sequence[int]], reference: str = "0") -> str:
+    """One voltage source V<node> per control line and input rail, one cycle per vector."""
+    cards = []
+    for node, points in waveforms(period, vdd, inputs, vectors).items():
+        cards.append(f"V{node} {node} {reference} {pwl(points)}")
+    return "\n".join(cards) + "\n"

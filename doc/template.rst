@@ -31,7 +31,7 @@ nwell_bottom           2.30    lower edge of the n-well band
 nwell_top              5.26    upper edge of the n-well band
 phase_width            0.30    width of each phase line
 phase_pitch            0.84    pitch of the phase lines
-phase_first            2.52    centre of the lowest phase line
+phase_first            2.10    centre of the lowest phase line
 =====================  ======  ================================================
 
 The phase lines run in this order, from the bottom up.

@@ -26,7 +26,7 @@ EVAL_X = 1.595
 def draw(canvas, width):
     c = width / 2
     phase = T["phase_y"]
-    latch.draw(canvas, c, RAIL_X)
+    latch.draw(canvas, c, c - RAIL_X, c + RAIL_X)
 
     # network, mirror image about the centre; X has no contact
     gates = [(c + side * x, 0.5) for side in (-1, 1) for x in (CX_GATE_X, INPUT_GATE_X)]
@@ -69,7 +69,7 @@ def draw(canvas, width):
         poly(canvas, gate, NETWORK_Y - 0.18, gate, PIN_Y)
         poly_contact(canvas, pad, PIN_Y)
         m1_pad(canvas, pad, PIN_Y)
-        canvas.centered("Metal1.pin", pad, PIN_Y, 0.26, 0.36)
+        canvas.centered("Metal1.pin", pad, PIN_Y - 0.03, 0.26, 0.36)
         canvas.label("Metal1.text", net, pad, PIN_Y)
 
     # output pins on the rails below the phase lines

@@ -50,10 +50,11 @@ def strip(canvas, y0, gates, contacts, up=True, endcaps=None, plain_ends=None):
         canvas.box("GatPoly", x - GATE_L / 2, low - RULES["Gat.c"] - below,
                    x + GATE_L / 2, high + RULES["Gat.c"] + above)
 
-    # contacts sit in the middle of the narrowest Activ beside them
+    # contacts sit in the middle of the narrowest gate beside them
     placed = {}
-    for lo, hi, height, inside in regions:
-        low, high = span(CONTACT_ACTIV)
+    for (lo, hi, height, inside), left, right in zip(regions, edges[:-1], edges[1:]):
+        beside = [w for x, w in gates if x in (left, right)]
+        low, high = span(max(min(beside or [CONTACT_ACTIV]), CONTACT_ACTIV))
         for x in inside:
             cy = (low + high) / 2
             canvas.centered("Cont", x, cy, CONT)
@@ -100,11 +101,12 @@ def m1_contact(canvas, x, y, along="y"):
 
 
 def m1_pad(canvas, x, y, width=0.26, height=0.36):
-    canvas.centered("Metal1", x, y, width, height)
+    """Metal1 pad for a pin, hung low to keep clear of the strip above."""
+    canvas.centered("Metal1", x, y - 0.03, width, height)
 
 
 def via1(canvas, x, y):
-    """Via1 with its Metal1 and Metal2 enclosures."""
+    """Via1 with its enclosures: Metal1 ends along y, Metal2 along x."""
     canvas.centered("Via1", x, y, VIA)
     canvas.centered("Metal1", x, y, VIA + 0.02, VIA + 2 * RULES["V1.c1"])
-    canvas.centered("Metal2", x, y, VIA + 0.01, VIA + 2 * RULES["M2.c1"])
+    canvas.centered("Metal2", x, y, VIA + 2 * RULES["M2.c1"], VIA + 0.01)

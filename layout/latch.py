@@ -34,11 +34,11 @@ PMOS_W = 0.3
 HOLD_W = 0.3
 
 
-def draw(canvas, c, network_x):
+def draw(canvas, c, network_y, network_y_n):
     """Draw the output stage around centre x c.
 
-    network_x is the offset from c of the Y and Y_N columns in the network
-    above; the rails step out to it at JOG_Y.
+    network_y and network_y_n are the x of the Y and Y_N columns that come
+    down from the network; the rails step out to them at JOG_Y.
     """
     phase = T["phase_y"]
 
@@ -89,10 +89,10 @@ def draw(canvas, c, network_x):
     m1_contact(canvas, c - GATE_X, CROSS_N_Y, along="x")
 
     # rails up the sides and out to the network columns
-    for side in (-1, 1):
+    for side, target in ((-1, network_y), (1, network_y_n)):
         x = c + side * RAIL_X
         m1(canvas, x, bridge_cy, x, JOG_Y)
-        m1(canvas, x, JOG_Y, c + side * network_x, JOG_Y)
+        m1(canvas, x, JOG_Y, target, JOG_Y)
 
     # MP1 on P, with DISCHG pads either side and VPC at its head
     vpc_y = MP1_TOP - RULES["Cnt.c"] - CONT / 2
@@ -103,7 +103,8 @@ def draw(canvas, c, network_x):
         x = c + side * MP1_PAD_X
         poly_contact(canvas, x, pad_y)
         via1(canvas, x, phase["DISCHG"])
-        canvas.box("Metal1", x - 0.105, phase["DISCHG"] - 0.145, x + 0.105, pad_y + 0.23)
+        low = min(phase["DISCHG"], pad_y) - 0.145
+        canvas.box("Metal1", x - 0.105, low, x + 0.105, max(pad_y + 0.13, low + 0.44))
 
     # VPC from MP1 up to its line and on to the n-well tap
     m1_contact(canvas, c, vpc_y)

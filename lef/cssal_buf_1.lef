@@ -14,7 +14,7 @@ MACRO cssal_buf_1
     USE SIGNAL ;
     PORT
       LAYER Metal1 ;
-        RECT 2.24 5.43 2.5 5.79 ;
+        RECT 2.24 5.4 2.5 5.76 ;
     END
   END A
   PIN A_N
@@ -22,7 +22,7 @@ MACRO cssal_buf_1
     USE SIGNAL ;
     PORT
       LAYER Metal1 ;
-        RECT 1.34 5.43 1.6 5.79 ;
+        RECT 1.34 5.4 1.6 5.76 ;
     END
   END A_N
   PIN Y
@@ -37,7 +37,7 @@ MACRO cssal_buf_1
         RECT 1.1 1.95 2.335 2.11 ;
         RECT 1.1 2.11 1.26 3.82 ;
         RECT 0.585 3.82 1.26 3.98 ;
-        RECT 0.585 3.98 0.745 6.11 ;
+        RECT 0.585 3.98 0.745 6.21 ;
     END
   END Y
   PIN Y_N
@@ -52,7 +52,7 @@ MACRO cssal_buf_1
         RECT 1.505 2.29 2.74 2.45 ;
         RECT 2.58 2.45 2.74 3.82 ;
         RECT 2.58 3.82 3.255 3.98 ;
-        RECT 3.095 3.98 3.255 6.11 ;
+        RECT 3.095 3.98 3.255 6.21 ;
     END
   END Y_N
   PIN VPC
@@ -61,11 +61,11 @@ MACRO cssal_buf_1
     SHAPE ABUTMENT ;
     PORT
       LAYER Metal1 ;
-        RECT 1.84 3.46 2 4.055 ;
-        RECT 1.815 4.055 2.025 4.345 ;
-        RECT 1.84 4.345 2 4.73 ;
+        RECT 1.84 3.46 2 3.635 ;
+        RECT 1.815 3.635 2.025 3.925 ;
+        RECT 1.84 3.925 2 4.73 ;
       LAYER Metal2 ;
-        RECT 0 4.05 3.84 4.35 ;
+        RECT 0 3.63 3.84 3.93 ;
     END
   END VPC
   PIN DISCHG
@@ -74,14 +74,14 @@ MACRO cssal_buf_1
     SHAPE ABUTMENT ;
     PORT
       LAYER Metal1 ;
-        RECT 0.72 0.92 0.88 3.215 ;
-        RECT 0.695 3.215 0.905 3.505 ;
-        RECT 2.96 0.92 3.12 3.215 ;
-        RECT 2.935 3.215 3.145 3.505 ;
-        RECT 1.445 3.215 1.655 3.65 ;
-        RECT 2.185 3.215 2.395 3.65 ;
+        RECT 0.72 0.92 0.88 2.795 ;
+        RECT 0.695 2.795 0.905 3.085 ;
+        RECT 2.96 0.92 3.12 2.795 ;
+        RECT 2.935 2.795 3.145 3.085 ;
+        RECT 1.445 2.795 1.655 3.55 ;
+        RECT 2.185 2.795 2.395 3.55 ;
       LAYER Metal2 ;
-        RECT 0 3.21 3.84 3.51 ;
+        RECT 0 2.79 3.84 3.09 ;
     END
   END DISCHG
   PIN EVAL
@@ -90,12 +90,12 @@ MACRO cssal_buf_1
     SHAPE ABUTMENT ;
     PORT
       LAYER Metal1 ;
-        RECT 0.22 2.375 0.43 2.665 ;
-        RECT 0.245 2.665 0.405 6.885 ;
-        RECT 3.41 2.375 3.62 2.665 ;
-        RECT 3.435 2.665 3.595 6.885 ;
+        RECT 0.22 1.955 0.43 2.245 ;
+        RECT 0.245 2.245 0.405 6.885 ;
+        RECT 3.41 1.955 3.62 2.245 ;
+        RECT 3.435 2.245 3.595 6.885 ;
       LAYER Metal2 ;
-        RECT 0 2.37 3.84 2.67 ;
+        RECT 0 1.95 3.84 2.25 ;
     END
   END EVAL
   PIN CX
@@ -104,10 +104,10 @@ MACRO cssal_buf_1
     SHAPE ABUTMENT ;
     PORT
       LAYER Metal1 ;
-        RECT 0.965 4.815 1.175 5.265 ;
-        RECT 2.665 4.815 2.875 5.265 ;
+        RECT 0.965 4.395 1.175 4.845 ;
+        RECT 2.665 4.395 2.875 4.845 ;
       LAYER Metal2 ;
-        RECT 0 4.89 3.84 5.19 ;
+        RECT 0 4.47 3.84 4.77 ;
     END
   END CX
   PIN VSS

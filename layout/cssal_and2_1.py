@@ -1,0 +1,156 @@
+"""cssal_and2_1: Y = A & B, with the equal-depth balanced AND network.
+
+The network is one row of two diffusion strips under the upper VSS rail:
+
+    Y | CX | NY | B_N | N4 | EVAL | X | B | N1 | A_N | NY | A | N3
+    N1 | A | NY_N | A_N | N3 | VSS | NY_N | CX | Y_N
+
+MN8 stands on X and reaches the rail. NY, N1, N3 and NY_N each appear twice
+and are joined by Metal2 runs above the strips, on two levels.
+"""
+
+from . import latch
+from .devices import GATE_L, m1, m1_contact, m1_pad, poly, poly_contact, rotated, strip, via1
+from .template import T
+
+SITES = 15
+PORTS = "A A_N B B_N Y Y_N VPC DISCHG EVAL CX VSS"
+
+# rows (um)
+NETWORK_Y = 5.83
+FOOT_TOP = 7.16
+EVAL_Y = 6.755
+PIN_Y = 5.61
+A_N_PIN_Y = 5.38
+A_N_RUN_Y = 5.215
+RUN_Y = (6.60, 7.01)      # Metal2 levels joining the two strips
+TIE_Y = 7.12              # dummy gate contact to VSS
+CX_JOG_Y = 4.80
+
+LEFT = 0.46               # Activ edge of the first strip
+PITCH = 0.255             # gate to contact
+PLAIN = 0.36              # gate to gate over N4
+FOOT_REGION = 1.07        # gate to gate over X, room for MN8
+
+
+def columns():
+    """x of every gate and contact, by name."""
+    x = {}
+    at = LEFT + 0.15
+    x["Y"] = at
+    x["MN3"] = at = at + PITCH
+    x["NY_1"] = at = at + PITCH
+    x["MN10"] = at = at + PITCH
+    x["MN11"] = at = at + PLAIN
+    x["X"] = at + FOOT_REGION / 2
+    x["MN6"] = at = at + FOOT_REGION
+    x["N1_1"] = at = at + PITCH
+    x["MN9"] = at = at + PITCH
+    x["NY_2"] = at = at + PITCH
+    x["MN13"] = at = at + PITCH
+    x["N3_1"] = at = at + PITCH
+    x["N1_2"] = at = at + 0.15 + 0.21 + 0.15
+    x["MN5"] = at = at + PITCH
+    x["NY_N_1"] = at = at + PITCH
+    x["MN12"] = at = at + PITCH
+    x["N3_2"] = at = at + PITCH
+    x["MN14"] = at = at + PITCH
+    x["NY_N_2"] = at = at + PITCH
+    x["MN4"] = at = at + PITCH
+    x["Y_N"] = at = at + PITCH
+    return {key: round(value, 3) for key, value in x.items()}
+
+
+def draw(canvas, width):
+    c = width / 2
+    x = columns()
+    phase = T["phase_y"]
+    latch.draw(canvas, c, x["Y"], x["Y_N"])
+
+    # the two strips
+    first = ["MN3", "MN10", "MN11", "MN6", "MN9", "MN13"]
+    second = ["MN5", "MN12", "MN14", "MN4"]
+    contacts = ["Y", "NY_1", "N1_1", "NY_2", "N3_1"]
+    cy = strip(canvas, NETWORK_Y, [(x[g], 0.5) for g in first], [x[n] for n in contacts])
+    cy.update(strip(canvas, NETWORK_Y, [(x[g], 0.5) for g in second],
+                    [x[n] for n in ("N1_2", "NY_N_1", "N3_2", "NY_N_2", "Y_N")]))
+    contact_y = cy[x["Y"]]
+
+    # MN8 on X, up to the VSS rail
+    rotated(canvas, x["X"], NETWORK_Y + 0.5, FOOT_TOP, 0.8, EVAL_Y)
+    top_contact = FOOT_TOP - 0.15
+    for dx in (-0.20, 0.20):
+        canvas.centered("Cont", x["X"] + dx, top_contact, 0.16)
+    canvas.box("Metal1", x["X"] - 0.28, top_contact - 0.13, x["X"] + 0.28, T["site_height"])
+
+    # EVAL: MN11 joins MN8's gate, out to the left edge and down to its line
+    eval_x = LEFT - 0.19
+    poly(canvas, x["MN11"], NETWORK_Y + 0.5, x["MN11"], EVAL_Y)
+    poly(canvas, eval_x, EVAL_Y, x["X"], EVAL_Y)
+    poly_contact(canvas, eval_x, EVAL_Y)
+    m1_contact(canvas, eval_x, EVAL_Y)
+    m1(canvas, eval_x, phase["EVAL"], eval_x, EVAL_Y)
+    via1(canvas, eval_x, phase["EVAL"])
+
+    # Y and Y_N down to the output stage
+    for net in ("Y", "Y_N"):
+        m1_contact(canvas, x[net], contact_y)
+        m1(canvas, x[net], latch.JOG_Y, x[net], contact_y)
+
+    # internal nodes joined on Metal2, two levels
+    levels = {"NY": RUN_Y[0], "N3": RUN_Y[0], "N1": RUN_Y[1], "NY_N": RUN_Y[1]}
+    for net, level in levels.items():
+        ends = [x[f"{net}_1"], x[f"{net}_2"]]
+        for end in ends:
+            m1_contact(canvas, end, contact_y)
+            m1(canvas, end, contact_y, end, level)
+            via1(canvas, end, level)
+        canvas.box("Metal2", ends[0] - 0.105, level - 0.10, ends[1] + 0.105, level + 0.10)
+
+    # CX gates down to their line, stepped away from Y and Y_N
+    for gate, pad in (("MN3", x["MN3"] + 0.30), ("MN4", x["MN4"] - 0.30)):
+        poly(canvas, x[gate], NETWORK_Y - 0.18, x[gate], CX_JOG_Y)
+        poly(canvas, x[gate], CX_JOG_Y, pad, CX_JOG_Y)
+        poly(canvas, pad, CX_JOG_Y, pad, phase["CX"])
+        poly_contact(canvas, pad, phase["CX"])
+        via1(canvas, pad, phase["CX"])
+        canvas.box("Metal1", pad - 0.105, phase["CX"] - 0.225, pad + 0.105, phase["CX"] + 0.225)
+
+    # A: MN13 and MN5 joined under the gap between the strips
+    a_bridge = PIN_Y + 0.005
+    a_x = (x["MN13"] + x["MN5"]) / 2
+    for gate in ("MN13", "MN5"):
+        poly(canvas, x[gate], NETWORK_Y - 0.18, x[gate], a_bridge)
+    poly(canvas, x["MN13"], a_bridge, x["MN5"], a_bridge)
+    _pin(canvas, "A", a_x, PIN_Y)
+
+    # A_N: MN9 and MN12 joined below the A bridge
+    for gate in ("MN9", "MN12"):
+        poly(canvas, x[gate], NETWORK_Y - 0.18, x[gate], A_N_RUN_Y)
+    poly(canvas, x["MN9"], A_N_RUN_Y, x["MN12"], A_N_RUN_Y)
+    _pin(canvas, "A_N", x["MN12"], A_N_PIN_Y)
+
+    # B and B_N below their gates, B_N stepped clear of MN11
+    for gate, net, shift in (("MN6", "B", 0.0), ("MN10", "B_N", -0.04)):
+        poly(canvas, x[gate], NETWORK_Y - 0.18, x[gate], PIN_Y)
+        _pin(canvas, net, x[gate] + shift, PIN_Y)
+
+    # dummy MN14: gate up to the VSS rail, stepped clear of the NY_N run
+    tie_x = x["MN14"] - 0.12
+    poly(canvas, x["MN14"], NETWORK_Y + 0.5, x["MN14"], TIE_Y)
+    poly(canvas, tie_x, TIE_Y, x["MN14"], TIE_Y)
+    poly_contact(canvas, tie_x, TIE_Y)
+    canvas.box("Metal1", tie_x - 0.08, TIE_Y - 0.13, tie_x + 0.08, T["site_height"])
+
+    # output pins on the output-stage rails, below the phase lines
+    for side, net in ((-1, "Y"), (1, "Y_N")):
+        rail = c + side * latch.RAIL_X
+        canvas.box("Metal1.pin", rail - 0.08, 0.57, rail + 0.08, 1.40)
+        canvas.label("Metal1.text", net, rail, 1.0)
+
+
+def _pin(canvas, net, x, y):
+    poly_contact(canvas, x, y)
+    m1_pad(canvas, x, y)
+    canvas.centered("Metal1.pin", x, y - 0.03, 0.26, 0.36)
+    canvas.label("Metal1.text", net, x, y)

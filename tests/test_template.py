@@ -1,0 +1,83 @@
+import re
+
+import pytest
+
+from layout.template import DOC, TemplateError, read
+
+TEXT = DOC.read_text()
+
+
+def edited(tmp_path, pattern, replacement):
+    """The real document with one line changed, written to tmp_path."""
+    text, count = re.subn(pattern, replacement, TEXT, flags=re.M)
+    assert count == 1, f"{pattern!r} should match exactly one line of {DOC}"
+    path = tmp_path / "template.rst"
+    path.write_text(text)
+    return path
+
+
+# real document
+
+def test_cell_height_is_eighteen_tracks():
+    values = read()
+    assert values["site_height"] == pytest.approx(18 * 0.42)
+    assert values["site_width"] == pytest.approx(0.48)
+
+
+def test_phase_lines():
+    values = read()
+    expected = {"EVAL": 2.52, "DISCHG": 3.36, "VPC": 4.20, "CX": 5.04}
+    assert values["phase_nets"] == list(expected)
+    assert values["phase_y"] == pytest.approx(expected)
+
+    centres = sorted(values["phase_y"].values())
+    assert [b - a for a, b in zip(centres, centres[1:])] == pytest.approx([0.84] * 3)
+
+
+def test_phase_lines_clear_of_vss():
+    values = read()
+    rail = values["vss_width"] / 2
+    half = values["phase_width"] / 2
+    for net, y in values["phase_y"].items():
+        assert y - half > rail, net
+        assert y + half < values["site_height"] - rail, net
+
+
+def test_unchanged_copy_reads_the_same(tmp_path):
+    path = tmp_path / "template.rst"
+    path.write_text(TEXT)
+    assert read(path) == read()
+
+
+# broken documents
+
+def test_missing_key(tmp_path):
+    path = edited(tmp_path, r"^phase_pitch .*\n", "")
+    with pytest.raises(TemplateError, match="phase_pitch"):
+        read(path)
+
+
+@pytest.mark.parametrize("value", ["0.4x", ""])
+def test_garbled_number(tmp_path, value):
+    # with the number gone, the first word of the meaning lands in the value column
+    path = edited(tmp_path, r"^(vss_width +)0\.44", rf"\g<1>{value}")
+    with pytest.raises(TemplateError, match="vss_width has no number"):
+        read(path)
+
+
+@pytest.mark.parametrize("replacement", ["4      VPC\n", ""], ids=["twice", "left_out"])
+def test_bad_phase_order(tmp_path, replacement):
+    path = edited(tmp_path, r"^4 +CX *\n", replacement)
+    with pytest.raises(TemplateError, match="once each"):
+        read(path)
+
+
+def test_missing_file(tmp_path):
+    with pytest.raises(TemplateError, match="missing"):
+        read(tmp_path / "template.rst")
+
+
+def test_unclosed_table(tmp_path):
+    path = edited(tmp_path, r"^=+ +=+ *\n(?![\s\S]*^=)", "")
+    with pytest.raises(TemplateError, match="not closed"):
+        read(path)

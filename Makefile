@@ -12,8 +12,9 @@ export PDK := ihp-sg13g2
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 GDS      := $(CELLS:%=build/gds/%.gds)
 LEFS     := $(CELLS:%=build/lef/%.lef) build/lef/obrail_site.lef
+LAYOUT_PY := $(wildcard layout/*.py) doc/template.rst
 
-.PHONY: all views netlists layout lef extract signoff test clean
+.PHONY: all views netlists lef extract signoff test clean
 
 all: views signoff
 
@@ -25,10 +26,13 @@ build/netlist/%.spice: cells/%.sch cells/%.sym tools/netlist.sh
 	tools/netlist.sh $< $@
 
 # layout and LEF from the generators
-build/gds/%.gds build/lef/%.lef: layout/*.py
+build/gds/%.gds: $(LAYOUT_PY)
 	$(PYTHON) -m layout.generate --gds build/gds --lef build/lef $*
 
-build/lef/obrail_site.lef: layout/*.py
+build/lef/%.lef: build/gds/%.gds
+	@test -f $@
+
+build/lef/obrail_site.lef: $(LAYOUT_PY)
 	$(PYTHON) -m layout.generate --lef build/lef --site
 
 # refresh the committed views from a build
@@ -37,8 +41,6 @@ netlists: $(NETLISTS)
 
 lef: $(LEFS)
 	cp $^ lef/
-
-layout: $(GDS)
 
 extract: views
 	$(SIGNOFF) extract $(CONFIG)

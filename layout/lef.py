@@ -51,7 +51,7 @@ def _nets(layout, cell):
     while changed:
         changed = False
         for via in vias:
-            box = via.bbox()
+            box = via.bbox().enlarged(-1, -1)
             lower = [i for i, p in enumerate(metals["Metal1"]) if p.touches(box)]
             upper = [i for i, p in enumerate(metals["Metal2"]) if p.touches(box)]
             found = {nets["Metal1"][i] for i in lower} | {nets["Metal2"][i] for i in upper}

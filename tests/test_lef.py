@@ -136,6 +136,19 @@ def test_net_carried_through_via1():
     assert obs == []
 
 
+def test_metal_only_abutting_a_via_is_not_joined():
+    toy = Toy()
+    toy.box("Metal2", 0, 2.37, 1.92, 2.67)
+    toy.label("Metal2.text", "EVAL", 0.2, 2.52)
+    toy.box("Via1", 0.785, 2.425, 0.975, 2.615)
+    toy.box("Metal1", 0.74, 1.0, 1.02, 2.425)
+
+    _, pins, obs = parse(toy.macro("EVAL"))
+
+    assert pins["EVAL"]["rects"] == [("Metal2", (0.0, 2.37, 1.92, 2.67))]
+    assert obs == [("Metal1", (0.74, 1.0, 1.02, 2.425))]
+
+
 # broken cells
 
 def test_via1_joining_two_nets():

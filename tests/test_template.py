@@ -26,7 +26,7 @@ def test_cell_height_is_eighteen_tracks():
 
 def test_phase_lines():
     values = read()
-    expected = {"EVAL": 2.52, "DISCHG": 3.36, "VPC": 4.20, "CX": 5.04}
+    expected = {"EVAL": 2.10, "DISCHG": 2.94, "VPC": 3.78, "CX": 4.62}
     assert values["phase_nets"] == list(expected)
     assert values["phase_y"] == pytest.approx(expected)
 

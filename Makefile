@@ -14,9 +14,17 @@ GDS      := $(CELLS:%=build/gds/%.gds)
 LEFS     := $(CELLS:%=build/lef/%.lef) build/lef/obrail_site.lef
 LAYOUT_PY := $(wildcard layout/*.py) doc/template.rst
 
-.PHONY: all views netlists lef extract signoff test clean
+.PHONY: all setup views netlists lef extract signoff test clean
 
-all: views signoff
+all: setup views signoff
+
+# Python packages the generators and tests import
+setup: build/.python-packages
+
+build/.python-packages: pyproject.toml
+	@mkdir -p $(@D)
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check "klayout>=0.30" "networkx>=3" "pytest>=7"
+	@touch $@
 
 views: $(NETLISTS) $(GDS) $(LEFS)
 
@@ -48,7 +56,7 @@ extract: views
 signoff: views
 	$(SIGNOFF) run $(CONFIG)
 
-test: extract
+test: setup extract
 	$(PYTHON) -m pytest -q tests
 
 clean:

@@ -1,0 +1,122 @@
+Design review
+=============
+
+The plan was reviewed before any design work by reviewers who had no part in
+it. Each finding came with a failing case. The table keeps the result and the
+test or run in this project that covers it. "Not built yet" means that the part
+the finding concerns does not exist in the project yet, and the finding's rows
+stand on ``signoff/pending``.
+
+First review
+------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 32 8 27 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - The first balanced AND reached X through one device for B=0 and two for A=B=1, and its dummy was never on, so the check could not see it widened.
+     - serious
+     - Equal-depth AND with an EVAL-gated device in series with NY-B_N; the evaluation graph keeps every device on the rising side.
+     - ``cssal_and2_1`` is drawn with the equal-depth network (MN11) and passes LVS against it. The symmetry check and its faults are not built yet.
+   * - R2
+     - The RC hand check compared a whole cycle of two ramps with the one-ramp formula, so a correct bench failed by a factor of 1.9.
+     - serious
+     - Compare with E = 2 (RC/tau) C V^2 [1 - (RC/tau)(1 - exp(-tau/RC))], and a step with C V^2.
+     - Not built yet (energy-balance bench).
+   * - R3
+     - The sign-off lef check wants a USE POWER and a USE GROUND rail across each row cell, and VSS was the only rail.
+     - serious
+     - VPC, whose Metal2 line crosses the cell, is USE POWER.
+     - ``signoff run`` lef items on both cells; ``tests/test_lef.py`` checks both rails span the cell. The block's LVS is not built yet.
+   * - R4
+     - xschem writes the checkout's absolute path into each netlist, so a committed netlist never equals a rebuilt one.
+     - serious
+     - ``tools/netlist.sh`` drops the ``sch_path`` line.
+     - ``signoff run`` rebuilt items for ``netlist/*.spice`` in CI on a clean clone.
+   * - R5
+     - With the common output stage the enable driver drives its rails in hold with EN low, so they never float.
+     - serious
+     - Own output stage with EN-gated devices.
+     - Not built yet (``cssal_ebuf_1``).
+   * - R6
+     - At ss and 125 MHz the NED reached 13.8% to 24% and depended on the previous output.
+     - serious
+     - Stretch rows at ss; the charge-sharing phase becomes a subject of the study.
+     - Not built yet (energy-balance bench).
+   * - R7
+     - One ngspice run per grid point would take 18 to 40 minutes against a 10 minute budget.
+     - serious
+     - One session per arc and corner alters slew and load inside it.
+     - Not built yet (characteriser).
+   * - R8
+     - Input and control lines carry data-dependent energy (3.2% NED against 0.05% on VPC).
+     - serious
+     - Report the lines apart and the NED of all lines; one run driven by a real buffer.
+     - Not built yet (energy-balance bench).
+   * - R9
+     - ngspice stopped with "Timestep too small" and exited 0, and the short vectors read as zero energy.
+     - serious
+     - Step T/2000; fail on an abort in the log or on vectors that end early.
+     - ``obrail/ngspice.py`` does both for the function test, and ``tests/test_function.py`` runs an aborting deck and a short vector file that must fail. The energy bench is not built yet.
+   * - R10
+     - A 5% agreement of two integrals of the same vectors says nothing of step error.
+     - minor
+     - A half-step rerun must move no NED by more than 0.1 points.
+     - Not built yet (energy-balance bench).
+   * - R11
+     - The article's table rounds energies to 0.01 fJ, so a fixed 0.01 point tolerance lists correct rows as misses.
+     - minor
+     - Each row's tolerance follows its own rounding.
+     - Not built yet (NED unit tests).
+   * - R12
+     - The budget had no line for installs, the build or the study benches.
+     - minor
+     - Budget lines added; study benches run once inside sign-off.
+     - ``doc/ci.rst`` records the measured time of each CI step.
+   * - R13
+     - With the n-well 0.9 um from each edge, the gap between rows of different phases was exactly NW.b1.
+     - minor
+     - The n-well keeps 1.0 um or more from the edges.
+     - The template keeps 2.30 um (``doc/template.rst``); the sign-off abutment check stacks rows above and below and passes.
+
+Second review
+-------------
+
+These cases were found by reading the plan and the specification. Each was
+worked through on the parts that exist.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 34 8 25 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Status
+   * - S1
+     - One evaluation branch with one more contact than its twin (N1 against N2 in the XOR) passes both balance checks, since the deck compares only named pairs and the netlist holds no contacts.
+     - serious
+     - The deck also compares the internal pairs that the symmetry check matches.
+     - Not built yet. The rule is in ``doc/checks.rst``; the rails rows stay pending.
+   * - S2
+     - The symmetry check as planned rejects the equal-depth AND: five devices touch the rising nodes for AB = 11 and four for AB = 01.
+     - serious
+     - Count terminals on rising nodes, with off devices split into labelled terminals.
+     - Held: counted on the extracted ``cssal_and2_1`` (5 against 4 devices, 6 terminals each). Not built yet; the rule is in ``doc/checks.rst`` and ``symmetry_and2`` stays pending.
+   * - S3
+     - A disabled enable driver cannot float, because its n-well follows VPC and the drain junction of MP2 clamps Y when VPC falls.
+     - serious
+     - A well of its own for the driver and an EN device in the evaluation path, with a charge-retention row.
+     - Not built yet (``cssal_ebuf_1``). A well on a DC supply is a design change and needs its own review.
+   * - S4
+     - Driven as a phased input, EN_N falls in hold and turns the disabled driver on.
+     - serious
+     - EN and EN_N are static levels that change only while VPC is 0.
+     - Not built yet. The rule is in ``doc/phases.rst``.

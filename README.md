@@ -1,0 +1,45 @@
+# obrail
+
+obrail checks dual-rail charge-recovery cell libraries on IHP SG13G2 for the
+flaws that the kit's DRC and LVS decks cannot see: complement rails X and X_N
+that differ in metal or capacitance, and evaluation branches that are not
+twins. It is proved on its own library of CSSAL (charge-sharing symmetric
+adiabatic logic) cells, whose power-clock current must not depend on the data.
+
+The library so far holds two of the four central cells, drawn on the template of
+`doc/template.rst`:
+
+| cell | function | size (um) |
+|---|---|---|
+| `cssal_buf_1` | Y = A, Y_N = A_N | 3.84 x 7.56 |
+| `cssal_and2_1` | Y = A & B, Y_N = !(A & B) | 7.20 x 7.56 |
+
+Each cell has an xschem schematic in `cells/` (the only netlist source), a
+`klayout.db` layout generator in `layout/`, a LEF abstract in `lef/` and a
+Verilog model in `verilog/`. The rail-balance deck, the branch-symmetry check,
+the energy-balance bench, Liberty and the routed block are not built yet; they
+are on the open list, `signoff/pending`.
+
+## Use
+
+The two commands do all the set-up:
+
+    make          # build the views and run the whole sign-off
+    make test     # build, extract and run the tests
+
+`make` rebuilds the netlists from the schematics, the GDS and LEF from the
+generators (under `build/`, never committed), and then runs
+`signoff run signoff/obrail.toml`. `make netlists` and `make lef` copy fresh
+builds over the committed views.
+
+## Tools
+
+The project needs these tools on the machine: xschem, ngspice, Magic, Netgen,
+KLayout with its Python module, the IHP SG13G2 kit under `$PDK_ROOT`, and
+`signoff`. Python 3.11 with `klayout`, `networkx` and `pytest` runs the
+generators and tests; both make commands install these packages with pip.
+
+`signoff` is the project's sign-off. It is configured in `signoff/obrail.toml`,
+which includes the locked limits `signoff/obrail.limits.toml`. Only a run whose
+last line reads SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything
+that failed stands on `signoff/pending` with its reason.

@@ -1,9 +1,9 @@
 Design review
 =============
 
-The plan was reviewed before any design work by reviewers who had no part in
-it. Each finding came with a failing case. The table keeps the result and the
-test or run in this project that covers it. "Not built yet" means that the part
+These findings come from the review of the plan that came before any design
+work. Each came with a failing case. The table keeps the result and the test or
+run in this project that covers it. "Not built yet" means that the part
 the finding concerns does not exist in the project yet, and the finding's rows
 stand on ``signoff/pending``.
 

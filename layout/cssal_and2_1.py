@@ -33,32 +33,26 @@ PLAIN = 0.36              # gate to gate over N4
 FOOT_REGION = 1.07        # gate to gate over X, room for MN8
 
 
+# left to right: each gate or contact and its distance from the one before
+ROW = (
+    ("Y", LEFT + 0.15), ("MN3", PITCH), ("NY_1", PITCH), ("MN10", PITCH),
+    ("MN11", PLAIN), ("MN6", FOOT_REGION), ("N1_1", PITCH), ("MN9", PITCH),
+    ("NY_2", PITCH), ("MN13", PITCH), ("N3_1", PITCH),
+    ("N1_2", 0.15 + 0.21 + 0.15), ("MN5", PITCH), ("NY_N_1", PITCH),
+    ("MN12", PITCH), ("N3_2", PITCH), ("MN14", PITCH), ("NY_N_2", PITCH),
+    ("MN4", PITCH), ("Y_N", PITCH),
+)
+
+
 def columns():
     """x of every gate and contact, by name."""
     x = {}
-    at = LEFT + 0.15
-    x["Y"] = at
-    x["MN3"] = at = at + PITCH
-    x["NY_1"] = at = at + PITCH
-    x["MN10"] = at = at + PITCH
-    x["MN11"] = at = at + PLAIN
-    x["X"] = at + FOOT_REGION / 2
-    x["MN6"] = at = at + FOOT_REGION
-    x["N1_1"] = at = at + PITCH
-    x["MN9"] = at = at + PITCH
-    x["NY_2"] = at = at + PITCH
-    x["MN13"] = at = at + PITCH
-    x["N3_1"] = at = at + PITCH
-    x["N1_2"] = at = at + 0.15 + 0.21 + 0.15
-    x["MN5"] = at = at + PITCH
-    x["NY_N_1"] = at = at + PITCH
-    x["MN12"] = at = at + PITCH
-    x["N3_2"] = at = at + PITCH
-    x["MN14"] = at = at + PITCH
-    x["NY_N_2"] = at = at + PITCH
-    x["MN4"] = at = at + PITCH
-    x["Y_N"] = at = at + PITCH
-    return {key: round(value, 3) for key, value in x.items()}
+    at = 0.0
+    for name, step in ROW:
+        at += step
+        x[name] = round(at, 3)
+    x["X"] = round(x["MN11"] + FOOT_REGION / 2, 3)
+    return x
 
 
 def draw(canvas, width):

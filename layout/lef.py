@@ -80,6 +80,18 @@ def _rects(polygon, dbu, indent):
     return lines
 
 
+def _layers(shapes, dbu, indent):
+    """LAYER statements with their rectangles, Metal1 first."""
+    lines = []
+    for layer in ("Metal1", "Metal2"):
+        rects = [line for kind, polygon in shapes if kind == layer
+                 for line in _rects(polygon, dbu, indent + "  ")]
+        if rects:
+            lines.append(f"{indent}LAYER {layer} ;")
+            lines += rects
+    return lines
+
+
 def macro(layout, cell, ports):
     dbu = layout.dbu
     metals, nets = _nets(layout, cell)
@@ -107,12 +119,7 @@ def macro(layout, cell, ports):
         if port in PHASE or port in ("VSS", "VPC"):
             out.append("    SHAPE ABUTMENT ;")
         out.append("    PORT")
-        for layer in ("Metal1", "Metal2"):
-            rects = [line for lay, polygon in shapes if lay == layer
-                     for line in _rects(polygon, dbu, "        ")]
-            if rects:
-                out.append(f"      LAYER {layer} ;")
-                out += rects
+        out += _layers(shapes, dbu, "      ")
         out += ["    END", f"  END {port}"]
 
     spare = [(layer, polygon) for layer in ("Metal1", "Metal2")
@@ -120,12 +127,7 @@ def macro(layout, cell, ports):
              if net is None or net not in ports.split()]
     if spare:
         out.append("  OBS")
-        for layer in ("Metal1", "Metal2"):
-            rects = [line for lay, polygon in spare if lay == layer
-                     for line in _rects(polygon, dbu, "      ")]
-            if rects:
-                out.append(f"    LAYER {layer} ;")
-                out += rects
+        out += _layers(spare, dbu, "    ")
         out.append("  END")
     out += [f"END {name}", "", "END LIBRARY", ""]
     return "\n".join(out)

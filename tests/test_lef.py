@@ -7,18 +7,11 @@ from pathlib import Path
 import klayout.db as db
 import pytest
 
-from layout import lef
+from layout import lef, tech
 
 ROOT = Path(__file__).resolve().parents[1]
 
-LAYERS = {
-    "boundary": (189, 4),
-    "Metal1": (8, 0),
-    "Metal1.text": (8, 25),
-    "Via1": (19, 0),
-    "Metal2": (10, 0),
-    "Metal2.text": (10, 25),
-}
+LAYERS = dict(tech.LAYERS, boundary=tech.LAYERS["prBoundary"])
 SKIPPED = {"VERSION", "BUSBITCHARS", "DIVIDERCHAR", "MACRO", "CLASS", "ORIGIN", "FOREIGN",
            "SYMMETRY", "SITE", "PORT"}
 
@@ -69,6 +62,12 @@ class Toy:
 
     def macro(self, ports):
         return lef.macro(self.layout, self.cell, ports)
+
+    def eval_line(self):
+        """An EVAL phase line with one Via1 on it."""
+        self.box("Metal2", 0, 2.37, 1.92, 2.67)
+        self.label("Metal2.text", "EVAL", 0.2, 2.52)
+        self.box("Via1", 0.785, 2.425, 0.975, 2.615)
 
 
 # toy cells
@@ -124,10 +123,8 @@ def test_pin_kind(port, direction, use, shape):
 
 def test_net_carried_through_via1():
     toy = Toy()
-    toy.box("Metal2", 0, 2.37, 1.92, 2.67)
-    toy.label("Metal2.text", "EVAL", 0.2, 2.52)
+    toy.eval_line()
     toy.box("Metal1", 0.74, 1.0, 1.02, 2.67)
-    toy.box("Via1", 0.785, 2.425, 0.975, 2.615)
 
     _, pins, obs = parse(toy.macro("EVAL"))
 
@@ -138,9 +135,7 @@ def test_net_carried_through_via1():
 
 def test_metal_only_abutting_a_via_is_not_joined():
     toy = Toy()
-    toy.box("Metal2", 0, 2.37, 1.92, 2.67)
-    toy.label("Metal2.text", "EVAL", 0.2, 2.52)
-    toy.box("Via1", 0.785, 2.425, 0.975, 2.615)
+    toy.eval_line()
     toy.box("Metal1", 0.74, 1.0, 1.02, 2.425)
 
     _, pins, obs = parse(toy.macro("EVAL"))
@@ -153,11 +148,9 @@ def test_metal_only_abutting_a_via_is_not_joined():
 
 def test_via1_joining_two_nets():
     toy = Toy()
-    toy.box("Metal2", 0, 2.37, 1.92, 2.67)
-    toy.label("Metal2.text", "EVAL", 0.2, 2.52)
+    toy.eval_line()
     toy.box("Metal1", 0.74, 1.0, 1.02, 2.67)
     toy.label("Metal1.text", "A", 0.88, 1.5)
-    toy.box("Via1", 0.785, 2.425, 0.975, 2.615)
     with pytest.raises(lef.LefError, match="Via1 joins A, EVAL"):
         toy.macro("A EVAL")
 

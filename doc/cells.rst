@@ -73,16 +73,16 @@ The rail-balance deck is not built yet. As a first look, the coupling
 capacitances that ``signoff extract`` writes into ``build/extracted/CELL.spice``
 were summed per net (device capacitances are not in that sum).
 
-=================  ==========  ==========  ========
-Cell               Pair        Wiring fF   Mismatch
-=================  ==========  ==========  ========
-``cssal_buf_1``    Y / Y_N     2.30 / 2.31 0.6%
-``cssal_buf_1``    A / A_N     0.17 / 0.17 0.0%
-``cssal_and2_1``   Y / Y_N     2.46 / 2.02 17.5%
-``cssal_and2_1``   NY / NY_N   0.80 / 0.90 11.3%
-``cssal_and2_1``   A / A_N     0.33 / 0.53 38.4%
-``cssal_and2_1``   B / B_N     0.16 / 0.19 14.5%
-=================  ==========  ==========  ========
+==================  ===========  =============  =========
+Cell                Pair         Wiring (fF)    Mismatch
+==================  ===========  =============  =========
+``cssal_buf_1``     Y / Y_N      2.30 / 2.31    0.6%
+``cssal_buf_1``     A / A_N      0.17 / 0.17    0.0%
+``cssal_and2_1``    Y / Y_N      2.46 / 2.02    17.5%
+``cssal_and2_1``    NY / NY_N    0.80 / 0.90    11.3%
+``cssal_and2_1``    A / A_N      0.33 / 0.53    38.4%
+``cssal_and2_1``    B / B_N      0.16 / 0.19    14.5%
+==================  ===========  =============  =========
 
 The buffer, drawn as a mirror image, is close. The AND2 is not: its EVAL riser
 runs beside Y only, its A_N loop is longer than the A bridge, and the Metal2

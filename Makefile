@@ -18,12 +18,15 @@ LAYOUT_PY := $(wildcard layout/*.py) doc/template.rst
 
 all: setup views signoff
 
-# Python packages the generators and tests import
+# Python packages the generators and tests import, as pyproject.toml lists them
+REQUIREMENTS = $(PYTHON) -c 'import tomllib; p = tomllib.load(open("pyproject.toml", "rb"))["project"]; print(*p["dependencies"], *p["optional-dependencies"]["test"], sep="\n")'
+
 setup: build/.python-packages
 
 build/.python-packages: pyproject.toml
 	@mkdir -p $(@D)
-	$(PYTHON) -m pip install --quiet --disable-pip-version-check "klayout>=0.30" "networkx>=3" "pytest>=7"
+	$(REQUIREMENTS) > build/requirements.txt
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r build/requirements.txt
 	@touch $@
 
 views: $(NETLISTS) $(GDS) $(LEFS)

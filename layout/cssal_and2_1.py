@@ -10,17 +10,14 @@ and are joined by Metal2 runs above the strips, on two levels.
 """
 
 from . import latch
-from .devices import GATE_L, m1, m1_contact, m1_pad, poly, poly_contact, rotated, strip, via1
+from .devices import input_pin, line_contact, m1, m1_contact, poly, poly_contact, strip, via1
+from .network import EVAL_Y, NETWORK_Y, PIN_Y, foot
 from .template import T
 
 SITES = 15
 PORTS = "A A_N B B_N Y Y_N VPC DISCHG EVAL CX VSS"
 
 # rows (um)
-NETWORK_Y = 5.83
-FOOT_TOP = 7.16
-EVAL_Y = 6.755
-PIN_Y = 5.61
 A_N_PIN_Y = 5.38
 A_N_RUN_Y = 5.215
 RUN_Y = (6.60, 7.01)      # Metal2 levels joining the two strips
@@ -71,11 +68,7 @@ def draw(canvas, width):
     contact_y = cy[x["Y"]]
 
     # MN8 on X, up to the VSS rail
-    rotated(canvas, x["X"], NETWORK_Y + 0.5, FOOT_TOP, 0.8, EVAL_Y)
-    top_contact = FOOT_TOP - 0.15
-    for dx in (-0.20, 0.20):
-        canvas.centered("Cont", x["X"] + dx, top_contact, 0.16)
-    canvas.box("Metal1", x["X"] - 0.28, top_contact - 0.13, x["X"] + 0.28, T["site_height"])
+    foot(canvas, x["X"])
 
     # EVAL: MN11 joins MN8's gate, out to the left edge and down to its line
     eval_x = LEFT - 0.19
@@ -106,9 +99,7 @@ def draw(canvas, width):
         poly(canvas, x[gate], NETWORK_Y - 0.18, x[gate], CX_JOG_Y)
         poly(canvas, x[gate], CX_JOG_Y, pad, CX_JOG_Y)
         poly(canvas, pad, CX_JOG_Y, pad, phase["CX"])
-        poly_contact(canvas, pad, phase["CX"])
-        via1(canvas, pad, phase["CX"])
-        canvas.box("Metal1", pad - 0.105, phase["CX"] - 0.225, pad + 0.105, phase["CX"] + 0.225)
+        line_contact(canvas, pad, phase["CX"])
 
     # A: MN13 and MN5 joined under the gap between the strips
     a_bridge = PIN_Y + 0.005
@@ -116,18 +107,18 @@ def draw(canvas, width):
     for gate in ("MN13", "MN5"):
         poly(canvas, x[gate], NETWORK_Y - 0.18, x[gate], a_bridge)
     poly(canvas, x["MN13"], a_bridge, x["MN5"], a_bridge)
-    _pin(canvas, "A", a_x, PIN_Y)
+    input_pin(canvas, "A", a_x, PIN_Y)
 
     # A_N: MN9 and MN12 joined below the A bridge
     for gate in ("MN9", "MN12"):
         poly(canvas, x[gate], NETWORK_Y - 0.18, x[gate], A_N_RUN_Y)
     poly(canvas, x["MN9"], A_N_RUN_Y, x["MN12"], A_N_RUN_Y)
-    _pin(canvas, "A_N", x["MN12"], A_N_PIN_Y)
+    input_pin(canvas, "A_N", x["MN12"], A_N_PIN_Y)
 
     # B and B_N below their gates, B_N stepped clear of MN11
     for gate, net, shift in (("MN6", "B", 0.0), ("MN10", "B_N", -0.04)):
         poly(canvas, x[gate], NETWORK_Y - 0.18, x[gate], PIN_Y)
-        _pin(canvas, net, x[gate] + shift, PIN_Y)
+        input_pin(canvas, net, x[gate] + shift, PIN_Y)
 
     # dummy MN14: gate up to the VSS rail, stepped clear of the NY_N run
     tie_x = x["MN14"] - 0.12
@@ -135,16 +126,3 @@ def draw(canvas, width):
     poly(canvas, tie_x, TIE_Y, x["MN14"], TIE_Y)
     poly_contact(canvas, tie_x, TIE_Y)
     canvas.box("Metal1", tie_x - 0.08, TIE_Y - 0.13, tie_x + 0.08, T["site_height"])
-
-    # output pins on the output-stage rails, below the phase lines
-    for side, net in ((-1, "Y"), (1, "Y_N")):
-        rail = c + side * latch.RAIL_X
-        canvas.box("Metal1.pin", rail - 0.08, 0.57, rail + 0.08, 1.40)
-        canvas.label("Metal1.text", net, rail, 1.0)
-
-
-def _pin(canvas, net, x, y):
-    poly_contact(canvas, x, y)
-    m1_pad(canvas, x, y)
-    canvas.centered("Metal1.pin", x, y - 0.03, 0.26, 0.36)
-    canvas.label("Metal1.text", net, x, y)

@@ -9,7 +9,7 @@ M1 = RULES["M1.a"]
 CONTACT_ACTIV = CONT + 2 * RULES["Cnt.c"]     # Activ height that holds a contact
 
 
-def strip(canvas, y0, gates, contacts, up=True, endcaps=None, plain_ends=None):
+def strip(canvas, y0, gates, contacts, up=True, endcaps=None):
     """One Activ strip with vertical gates, positions given by hand.
 
     gates: (x, w) centres and widths; contacts: x centres of diffusion
@@ -37,9 +37,10 @@ def strip(canvas, y0, gates, contacts, up=True, endcaps=None, plain_ends=None):
             hi = (max(inside) + CONT / 2 + RULES["Cnt.c"]) if inside else lo + RULES["Act.c"]
         widths = [w for x, w in gates if x in (left, right)]
         height = max(widths + ([CONTACT_ACTIV] if inside else []))
-        regions.append((lo, hi, height, inside))
+        band = max(min(widths or [CONTACT_ACTIV]), CONTACT_ACTIV)
+        regions.append((lo, hi, height, band, inside))
 
-    for lo, hi, height, _ in regions:
+    for lo, hi, height, _, _ in regions:
         low, high = span(height)
         canvas.box("Activ", lo, low, hi, high)
 
@@ -52,9 +53,8 @@ def strip(canvas, y0, gates, contacts, up=True, endcaps=None, plain_ends=None):
 
     # contacts sit in the middle of the narrowest gate beside them
     placed = {}
-    for (lo, hi, height, inside), left, right in zip(regions, edges[:-1], edges[1:]):
-        beside = [w for x, w in gates if x in (left, right)]
-        low, high = span(max(min(beside or [CONTACT_ACTIV]), CONTACT_ACTIV))
+    for _, _, _, band, inside in regions:
+        low, high = span(band)
         for x in inside:
             cy = (low + high) / 2
             canvas.centered("Cont", x, cy, CONT)
@@ -100,9 +100,24 @@ def m1_contact(canvas, x, y, along="y"):
         canvas.centered("Metal1", x, y, M1, long)
 
 
-def m1_pad(canvas, x, y, width=0.26, height=0.36):
-    """Metal1 pad for a pin, hung low to keep clear of the strip above."""
-    canvas.centered("Metal1", x, y - 0.03, width, height)
+def input_pin(canvas, net, x, y):
+    """Gate contact with a labelled Metal1 pin pad.
+
+    The pad hangs 0.03 um low, to keep 0.18 um from the diffusion contacts
+    of a strip 0.14 um above the gate contact.
+    """
+    poly_contact(canvas, x, y)
+    for layer in ("Metal1", "Metal1.pin"):
+        canvas.centered(layer, x, y - 0.03, 0.26, 0.36)
+    canvas.label("Metal1.text", net, x, y)
+
+
+def line_contact(canvas, x, y):
+    """Gate contact straight under a phase line, with its Via1 on top."""
+    poly_contact(canvas, x, y)
+    via1(canvas, x, y)
+    # taller than the via needs, for the Metal1 minimum area
+    canvas.box("Metal1", x - 0.105, y - 0.225, x + 0.105, y + 0.225)
 
 
 def via1(canvas, x, y):

@@ -119,4 +119,8 @@ def draw(canvas, c, network_y, network_y_n):
     canvas.box("pSD", c - half, PMOS_Y - RULES["pSD.i"],
                c + half, MP1_TOP + RULES["pSD.c"])
 
-    return {"rail_bottom": bridge_cy}
+    # output pins on the rails, below the phase lines
+    for side, net in ((-1, "Y"), (1, "Y_N")):
+        x = c + side * RAIL_X
+        canvas.box("Metal1.pin", x - 0.08, 0.57, x + 0.08, 1.40)
+        canvas.label("Metal1.text", net, x, 1.0)

@@ -3,6 +3,8 @@
 import re
 from pathlib import Path
 
+from .tech import RULES
+
 DOC = Path(__file__).resolve().parent.parent / "doc" / "template.rst"
 
 KEYS = (
@@ -110,12 +112,10 @@ def draw(canvas, sites):
     return width
 
 
-def tap_contacts(canvas, width, avoid=()):
-    """Contacts from each substrate tap to its rail, on a 0.48 grid."""
-    from .devices import CONT
+def tap_contacts(canvas, width):
+    """Contacts from each substrate tap to its rail, one on each site."""
     x = T["site_width"] / 2
     while x < width:
-        if all(abs(x - other) > 0.3 for other in avoid):
-            for edge in (0.0, T["site_height"]):
-                canvas.centered("Cont", x, edge, CONT)
+        for edge in (0.0, T["site_height"]):
+            canvas.centered("Cont", x, edge, RULES["Cnt.a"])
         x += T["site_width"]

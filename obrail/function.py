@@ -15,6 +15,8 @@ from obrail import ngspice, phases
 CELLS: dict[str, tuple[tuple[str, ...], Callable[..., int]]] = {
     "cssal_buf_1": (("A",), lambda a: a),
     "cssal_and2_1": (("A", "B"), lambda a, b: a & b),
+    "cssal_xor2_1": (("A", "B"), lambda a, b: a ^ b),
+    "cssal_mux2_1": (("A", "B", "S"), lambda a, b, s: b if s else a),
 }
 SHARED_PORTS = ("Y", "Y_N", "VPC", "DISCHG", "EVAL", "CX", "VSS")
 

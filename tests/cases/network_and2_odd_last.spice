@@ -1,0 +1,21 @@
+* cssal_and2_1 with a dummy from NY to a dead node N5, seen on the rising side only at AB = 11
+.subckt cssal_and2_1 A A_N B B_N Y Y_N VPC DISCHG EVAL CX VSS
+MMP1 P DISCHG VPC VPC sg13_lv_pmos w=0.3u l=0.13u ng=1 m=1
+MMP2 Y Y_N P VPC sg13_lv_pmos w=0.3u l=0.13u ng=1 m=1
+MMN1 Y Y_N VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 m=1
+MMP3 Y_N Y P VPC sg13_lv_pmos w=0.3u l=0.13u ng=1 m=1
+MMN2 Y_N Y VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 m=1
+MMN7 Y DISCHG Y_N VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 m=1
+MMN3 Y CX NY VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1
+MMN4 Y_N CX NY_N VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1
+MMN13 NY A N3 VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1
+MMN12 NY_N A_N N3 VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1
+MMN10 NY B_N N4 VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1
+MMN9 NY A_N N1 VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1
+MMN5 NY_N A N1 VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1
+MMN14 NY_N VSS N3 VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1
+MMN11 N4 EVAL X VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1
+MMN6 N1 B X VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1
+MMN8 X EVAL VSS VSS sg13_lv_nmos w=0.8u l=0.13u ng=1 m=1
+MMN15 NY VSS N5 VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1
+.ends

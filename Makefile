@@ -1,6 +1,6 @@
 # obrail: CSSAL cells on IHP SG13G2
 
-CELLS   := cssal_buf_1 cssal_and2_1
+CELLS   := cssal_buf_1 cssal_and2_1 cssal_mux2_1
 PYTHON  ?= python3
 SIGNOFF ?= signoff
 CONFIG  := signoff/obrail.toml

@@ -10,7 +10,7 @@ import klayout.db as db
 from . import lef, template
 from .tech import DBU, Canvas
 
-CELLS = ("cssal_buf_1", "cssal_and2_1")
+CELLS = ("cssal_buf_1", "cssal_and2_1", "cssal_mux2_1")
 
 
 def build(name):

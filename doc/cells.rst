@@ -11,6 +11,8 @@ Cell               Function               Network                               
 =================  =====================  ====================================  ===============
 ``cssal_buf_1``    Y = A                  NY-A_N-X, NY_N-A-X                    3.84 x 7.56
 ``cssal_and2_1``   Y = A & B              equal-depth balanced AND, 8 devices   7.20 x 7.56
+``cssal_xor2_1``   Y = A ^ B              six-device XOR                        7.20 x 7.56
+``cssal_mux2_1``   Y = S ? B : A          eight devices, S next to the rails    7.20 x 7.56
 =================  =====================  ====================================  ===============
 
 Devices are sg13_lv at L = 0.13 um. Network and Cx devices are 0.5 um wide,
@@ -57,14 +59,72 @@ poly with the EVAL device MN11. The two A gates meet under the gap between the
 strips, and the two A_N gates join in a wider loop below them. The dummy MN14
 takes its gate up to the VSS rail.
 
+The XOR network (NY-A-N1, NY_N-A_N-N1, NY-A_N-N1_N, NY_N-A-N1_N, N1-B-X,
+N1_N-B_N-X) maps onto itself when the rails, N1 and N1_N, and B and B_N are
+exchanged, with A and A_N each kept. ``cssal_xor2_1`` is therefore drawn as a
+mirror image about the centre line, with one main strip and the CX devices in
+short strips at the ends::
+
+    Y | CX | NY   N1_N | A_N | NY | A | N1 | B | X | B_N | N1_N | A | NY_N | A_N | N1   NY_N | CX | Y_N
+
+Each A_N device joins the rail of one half to the branch node of the other,
+so N1 and N1_N have to cross the cell. Two nets that are mirror images of each
+other cannot both cross the centre line on one layer, so the halves differ
+here: N1 and the short NY hop run on the lower of two Metal2 levels above the
+strip, and N1_N and the NY_N hop on the upper one. MN8 stands on X as in the
+buffer, and EVAL leaves its gate on a poly run to risers at both cell edges.
+The two A gates are joined by a Metal1 bar, which is the A pin, and the two
+A_N gates by a poly loop that passes below the n-well tap, with a pin pad on
+each gate. B and B_N have one pad each, under their gates.
+
+The MUX2 network was found by ``python3 -m obrail.networks search
+cssal_mux2_1``. The search enumerates two-level networks, in which every device
+joins NY or NY_N to an internal node or an internal node to X, with gates on
+the six input rails, all devices 0.5/0.13 um, up to four internal nodes and
+eight devices, and no two devices of one node on the same net and gate. Each
+candidate is judged by the balance criterion of the output stage above: for
+every input vector the falling rail must reach X through a path of the same
+depth and sizes, the rising side must carry the same device terminals, off
+devices included, and each input rail must drive the same gates as its
+complement. The search tried 359,028 candidates in about 4 s. No network with
+fewer than eight devices is balanced, and at eight devices exactly one is::
+
+    NY   - S   - N1   - B_N - X        NY   - S_N - N2   - A_N - X
+    NY_N - S   - N1_N - B   - X        NY_N - S_N - N2_N - A   - X
+
+S and S_N sit next to the rails and the data inputs next to X. For every input
+vector the falling rail reaches X through two devices, and the rising side is
+the rising rail and one internal node, with four device terminals. The
+network maps onto itself when NY and NY_N are exchanged and A and B are
+complemented, so its halves can be drawn as mirror images, and N1/N1_N and
+N2/N2_N are the twin nodes that the rail-balance deck pairs by name. The same
+command with ``check NETLIST CELL`` judges a drawn cell's schematic network,
+and the buffer, AND and XOR pass it.
+
+``cssal_mux2_1`` is drawn as a mirror image about the centre line, like the
+buffer. The network is one strip, with a short CX strip (Y | CX | NY) beyond
+each end::
+
+    X | A_N | N2 | S_N | NY | S | N1 | B_N | X | B | N1_N | S | NY_N | S_N | N2_N | A | X
+
+MN8 stands on the middle X, and the X contacts at the two ends of the strip
+join it on a Metal2 run just above the strip. Each NY reaches its CX strip on a
+Metal1 run above the network. The two S gates are the inner pair and meet on a
+poly run under the B and B_N pins, with the S pin on the centre line. Each S_N
+gate carries its own pin pad, and the two pads are joined on Metal1 below the S
+run. EVAL runs on poly from MN8 across the strip to a contact over each CX
+strip and drops to its line outside Y and Y_N. Only S, S_N, X and EVAL cross
+the centre line, and each maps onto itself, so the halves differ only in the
+output stage. The EVAL risers and the CX strips set the width at 15 sites.
+
 Checks run
 ----------
 
-Both cells pass the kit's KLayout DRC with its full rule set, Magic and Netgen
-LVS against the xschem netlists, abutment in every pair and flip, the LEF and
-originality checks, and the static-mode logic check, all in ``signoff run``.
-The function test passes every input vector on both extracted cells; the
-levels it prints are in the CI log.
+All four cells pass the kit's KLayout DRC with its full rule set, Magic and
+Netgen LVS against the xschem netlists, abutment in every pair and flip, the
+LEF and originality checks, and the static-mode logic check at tt and ss, all
+in ``signoff run``. The function test passes every input vector on all four
+extracted cells; the levels it prints are in the CI log.
 
 Balance so far
 --------------
@@ -82,9 +142,34 @@ Cell                Pair         Wiring (fF)    Mismatch
 ``cssal_and2_1``    NY / NY_N    0.80 / 0.90    11.3%
 ``cssal_and2_1``    A / A_N      0.33 / 0.53    38.4%
 ``cssal_and2_1``    B / B_N      0.16 / 0.19    14.5%
+``cssal_xor2_1``    Y / Y_N      2.38 / 2.39    0.6%
+``cssal_xor2_1``    NY / NY_N    0.69 / 0.83    17.0%
+``cssal_xor2_1``    N1 / N1_N    1.18 / 1.37    13.8%
+``cssal_xor2_1``    A / A_N      0.70 / 0.95    26.2%
+``cssal_xor2_1``    B / B_N      0.22 / 0.22    0.0%
+``cssal_mux2_1``    Y / Y_N      2.43 / 2.44    0.5%
+``cssal_mux2_1``    NY / NY_N    0.46 / 0.46    0.0%
+``cssal_mux2_1``    N1 / N1_N    0.01 / 0.01    0.0%
+``cssal_mux2_1``    N2 / N2_N    0.01 / 0.01    0.0%
+``cssal_mux2_1``    A / A_N      0.24 / 0.24    0.0%
+``cssal_mux2_1``    B / B_N      0.27 / 0.27    0.0%
+``cssal_mux2_1``    S / S_N      0.77 / 0.94    18.7%
 ==================  ===========  =============  =========
 
 The buffer, drawn as a mirror image, is close. The AND2 is not: its EVAL riser
 runs beside Y only, its A_N loop is longer than the A bridge, and the Metal2
 runs differ in length. The AND2 layout has to be balanced before its rails rows
 can pass.
+
+In the XOR the output rails are as close as in the buffer, because the network
+strip is a mirror image. Its internal nodes are not: the upper Metal2 level
+passes over the source of MN8 and near the VSS rail, so N1_N couples 0.31 fF to
+VSS against 0.08 fF for N1, and the NY_N hop shows the same effect. The A_N loop
+runs under the VPC contact of the n-well tap and couples 0.40 fF to VPC, against
+0.14 fF for the A bar. Both have to be mended before the XOR's rails rows can
+pass.
+
+The MUX2 network is a mirror image with no crossing, and every network pair
+matches to the printed digit. Its select pair does not: S is a poly run with
+one pin on the centre line, while S_N has a pin on each gate joined on Metal1,
+so S_N carries 0.18 fF more wiring than S.

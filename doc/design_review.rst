@@ -104,7 +104,7 @@ worked through on the parts that exist.
      - One evaluation branch with one more contact than its twin (N1 against N2 in the XOR) passes both balance checks, since the deck compares only named pairs and the netlist holds no contacts.
      - serious
      - The deck also compares the internal pairs that the symmetry check matches.
-     - Not built yet. The rule is in ``doc/checks.rst``; the rails rows stay pending.
+     - The XOR's twin branch nodes are named N1 and N1_N in ``cells/cssal_xor2_1.sch``, so the deck will pair them by name. The deck is not built yet. The rule is in ``doc/checks.rst``; the rails rows stay pending.
    * - S2
      - The symmetry check as planned rejects the equal-depth AND: five devices touch the rising nodes for AB = 11 and four for AB = 01.
      - serious
@@ -120,3 +120,55 @@ worked through on the parts that exist.
      - serious
      - EN and EN_N are static levels that change only while VPC is 0.
      - Not built yet. The rule is in ``doc/phases.rst``.
+
+Review of the checks
+--------------------
+
+This review came after the first two cells were drawn and measured. It worked
+cases through the rail-balance deck, the layout-balance rules and the
+branch-symmetry check on the extracted buffer and AND.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 34 8 25 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Status
+   * - C1
+     - In the AND, N1 is matched with N3 between one pair of vectors and with itself between another, so a rule that every matched pair be named fails a correct cell. The same holds for the MUX2.
+     - serious
+     - Names are required only for pairs that every symmetry maps one to one. Other matches are listed as classes for the vector-by-vector comparison.
+     - Not built yet (branch-symmetry check). The MUX2 names its mirror twins N1/N1_N and N2/N2_N so that the deck can compare their geometry.
+   * - C2
+     - Comparing each net with its complement partner misses the AND's Y_N coupling to A (9.78 aF) against A_N (21.02 aF) and fails a harmless NY to X coupling.
+     - serious
+     - The deck sums the rising and falling sets' totals and their coupling to every moving line, vector by vector.
+     - Not built yet (rail-balance deck).
+   * - C3
+     - Requiring Magic and klayout-pex to agree on the sense of every mismatch fails balanced pairs.
+     - serious
+     - Map substrate to VSS and n-well to VPC, and compare the sense only where both exceed half the limit.
+     - Not built yet (rail-balance deck).
+   * - C4
+     - A 1% limit on wiring alone misses 0.02 um2 of extra drain diffusion.
+     - serious
+     - Totals include junction capacitance from the device parameters. The Activ floor is 0.005 um2.
+     - Not built yet (rail-balance deck).
+   * - C5
+     - A 1% jog on the buffer's Y leaves 0.44% the other way, because Y_N is already larger.
+     - minor
+     - The jog goes on the rail that the clean report shows larger.
+     - Not built yet (rail-balance deck and its fault).
+   * - C6
+     - A fault copy still reads the clean extraction, and Magic lowercases internal nets.
+     - minor
+     - The deck reads ``$SIGNOFF_NETLIST`` and matches names without regard to case.
+     - Not built yet (rail-balance deck).
+   * - C7
+     - The XOR network as first listed gave XNOR on Y.
+     - minor
+     - NY and NY_N exchanged in the listed network.
+     - ``cssal_xor2_1`` is drawn with the corrected network (NY-A-N1 and N1-B-X give Y = 0 for A = B = 1). The ``signoff`` logic check passes on it at tt and ss, and the adiabatic function test passes every vector of the extracted cell.

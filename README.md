@@ -6,13 +6,15 @@ that differ in metal or capacitance, and evaluation branches that are not
 twins. It is proved on its own library of CSSAL (charge-sharing symmetric
 adiabatic logic) cells, whose power-clock current must not depend on the data.
 
-The library so far holds two of the four central cells, drawn on the template of
+The library holds the four central cells, drawn on the template of
 `doc/template.rst`:
 
 | cell | function | size (um) |
 |---|---|---|
 | `cssal_buf_1` | Y = A, Y_N = A_N | 3.84 x 7.56 |
 | `cssal_and2_1` | Y = A & B, Y_N = !(A & B) | 7.20 x 7.56 |
+| `cssal_xor2_1` | Y = A ^ B, Y_N = !(A ^ B) | 7.20 x 7.56 |
+| `cssal_mux2_1` | Y = S ? B : A, Y_N = !Y | 7.20 x 7.56 |
 
 Each cell has an xschem schematic in `cells/` (the only netlist source), a
 `klayout.db` layout generator in `layout/`, a LEF abstract in `lef/` and a

@@ -34,9 +34,11 @@ them from ideal sources.
 
 The output is read in hold. The function test (``python3 -m obrail.function``)
 runs an extracted cell at 12.5 MHz (T = 80 ns) at the typical corner, with
-2 fF on each rail and a step of at most T/2000, through every input vector
-after one leading cycle. In the middle half of each hold phase the true rail
-must stay at or above 90% of VDD and the other rail at or below 10%.
+2 fF on each rail and a step of at most T/2000. The inputs walk a de Bruijn
+sequence, so every vector follows every vector once, itself included (4
+transitions for the buffer, 16 for two inputs and 64 for the MUX2), and every
+cycle after the first is judged. In the middle half of each hold phase the true
+rail must stay at or above 90% of VDD and the other rail at or below 10%.
 
 Static mode
 -----------

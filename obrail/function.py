@@ -42,6 +42,7 @@ class Level:
     high: float
     low: float
     vdd: float
+    previous: tuple[int, ...] = ()
 
     @property
     def passed(self) -> bool:
@@ -49,6 +50,8 @@ class Level:
 
     def describe(self, inputs: Sequence[str]) -> str:
         bits = " ".join(f"{name}={bit}" for name, bit in zip(inputs, self.vector))
+        if self.previous:
+            bits = "".join(map(str, self.previous)) + " -> " + bits
         high_rail, low_rail = ("Y", "Y_N") if self.expected else ("Y_N", "Y")
         verdict = "pass" if self.passed else "MISS"
         return (f"{bits}  Y={self.expected}  "
@@ -73,7 +76,8 @@ def hold_window(cycle: int, period: float) -> tuple[float, float]:
 
 
 def judge(time: np.ndarray, y: np.ndarray, y_n: np.ndarray, window: tuple[float, float],
-          expected: int, vdd: float, vector: tuple[int, ...] = ()) -> Level:
+          expected: int, vdd: float, vector: tuple[int, ...] = (),
+          previous: tuple[int, ...] = ()) -> Level:
     start, end = window
     inside = (time >= start) & (time <= end)
     if np.count_nonzero(inside) < 2:
@@ -85,7 +89,8 @@ def judge(time: np.ndarray, y: np.ndarray, y_n: np.ndarray, window: tuple[float,
 
     high, low = (y, y_n) if expected else (y_n, y)
     return Level(vector=tuple(vector), expected=expected,
-                 high=float(samples(high).min()), low=float(samples(low).max()), vdd=vdd)
+                 high=float(samples(high).min()), low=float(samples(low).max()), vdd=vdd,
+                 previous=tuple(previous))
 
 
 def logical_lines(text: str) -> list[str]:
@@ -151,9 +156,9 @@ def check(cell: str, netlist: Path, folder: Path) -> list[Level]:
     inputs, function = CELLS[cell]
     vectors = input_vectors(cell)
 
-    # The leading cycle repeats the last vector, so the first judged cycle
-    # starts from a settled cell and not from power-up.
-    sequence = [vectors[-1]] + vectors
+    # Every cycle after the first is judged, so each vector is seen after
+    # every other vector and after itself.
+    sequence = phases.transitions(vectors)
     stop = len(sequence) * PERIOD
     folder = Path(folder)
     waves = ngspice.run(bench(cell, sequence), ["v(Y)", "v(Y_N)"], stop, MAX_STEP, folder,
@@ -162,9 +167,10 @@ def check(cell: str, netlist: Path, folder: Path) -> list[Level]:
                         title=f"{cell} function")
 
     levels = []
-    for cycle, vector in enumerate(sequence[1:], start=1):
+    for cycle in range(1, len(sequence)):
+        vector = sequence[cycle]
         levels.append(judge(waves.time, waves["v(Y)"], waves["v(Y_N)"], hold_window(cycle, PERIOD),
-                            function(*vector), VDD, vector))
+                            function(*vector), VDD, vector, sequence[cycle - 1]))
     return levels
 
 

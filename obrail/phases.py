@@ -11,6 +11,30 @@ IDLE = ((0, 0), (1, 0))
 CONTROLS = {"VPC": CLOCK, "DISCHG": DISCHARGE, "EVAL": RAMP, "CX": RAMP}
 
 
+def transitions(vectors: Sequence[tuple[int, ...]]) -> list[tuple[int, ...]]:
+    """A walk over the vectors that makes every ordered pair once (a de Bruijn sequence of order 2)."""
+    count = len(vectors)
+    if count == 0:
+        raise ValueError("at least one input vector is needed")
+
+    order = []
+    digits = [0] * 3
+
+    def extend(t, p):
+        if t > 2:
+            if 2 % p == 0:
+                order.extend(digits[1:p + 1])
+            return
+        digits[t] = digits[t - p]
+        extend(t + 1, p)
+        for digit in range(digits[t - p] + 1, count):
+            digits[t] = digit
+            extend(t + 1, t)
+
+    extend(1, 1)
+    return [vectors[index] for index in order + order[:1]]
+
+
 def rails(inputs: Sequence[str]) -> list[str]:
     return [rail for name in inputs for rail in (name, name + "_N")]
 

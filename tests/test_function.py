@@ -1,3 +1,4 @@
+import itertools
 import re
 from pathlib import Path
 
@@ -22,7 +23,9 @@ def test_extracted_function(cell, tmp_path):
     levels = function.check(cell, netlist, tmp_path)
     report = "\n".join(level.describe(inputs) for level in levels)
 
-    assert [level.vector for level in levels] == function.input_vectors(cell)
+    vectors = function.input_vectors(cell)
+    assert sorted((level.previous, level.vector) for level in levels) == sorted(
+        itertools.product(vectors, repeat=2))
     assert all(level.passed for level in levels), report
 
 
@@ -189,3 +192,19 @@ def test_pwl_against_hand_values():
         assert times[0] == 0.0 and times[-1] == pytest.approx(160e-9), node
         for time, value in points:
             assert np.interp(time, times, values) == pytest.approx(value, abs=1e-9), (node, time)
+
+
+# transition order
+
+@pytest.mark.parametrize("count", [1, 2, 3, 4, 8])
+def test_transitions_make_every_pair_once(count):
+    vectors = [(index,) for index in range(count)]
+    walk = phases.transitions(vectors)
+    pairs = list(zip(walk[:-1], walk[1:]))
+    assert len(walk) == count * count + 1
+    assert sorted(pairs) == sorted(itertools.product(vectors, repeat=2))
+
+
+def test_transitions_need_a_vector():
+    with pytest.raises(ValueError):
+        phases.transitions([])

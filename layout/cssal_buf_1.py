@@ -1,9 +1,8 @@
 """cssal_buf_1: Y = A, with the network NY-A_N-X and NY_N-A-X."""
 
 from . import latch
-from .devices import input_pin, line_contact, m1, m1_contact, poly, poly_contact, strip, via1
-from .network import EVAL_Y, NETWORK_Y, PIN_Y, foot
-from .template import T
+from .devices import input_pin, m1, m1_contact, poly, strip
+from .network import NETWORK_Y, PIN_Y, cx_gates, eval_risers, foot
 
 SITES = 8
 PORTS = "A A_N Y Y_N VPC DISCHG EVAL CX VSS"
@@ -19,7 +18,6 @@ EVAL_X = 1.595
 
 def draw(canvas, width):
     c = width / 2
-    phase = T["phase_y"]
     latch.draw(canvas, c, c - RAIL_X, c + RAIL_X)
 
     # network, mirror image about the centre; X has no contact
@@ -34,21 +32,9 @@ def draw(canvas, width):
     # MN8 stands on X and reaches the upper VSS rail
     foot(canvas, c)
 
-    # EVAL out to both edges and down to its line
-    poly(canvas, c - EVAL_X, EVAL_Y, c + EVAL_X, EVAL_Y)
-    for side in (-1, 1):
-        x = c + side * EVAL_X
-        poly_contact(canvas, x, EVAL_Y)
-        m1_contact(canvas, x, EVAL_Y)
-        m1(canvas, x, phase["EVAL"], x, EVAL_Y)
-        via1(canvas, x, phase["EVAL"])
-
-    # CX gates straight down onto their line
-    for side in (-1, 1):
-        gate = c + side * CX_GATE_X
-        pad = c + side * CX_PAD_X
-        poly(canvas, gate, NETWORK_Y - 0.18, gate, phase["CX"])
-        line_contact(canvas, pad, phase["CX"])
+    # EVAL out to both edges, CX gates down onto their line
+    eval_risers(canvas, c, EVAL_X)
+    cx_gates(canvas, c, CX_GATE_X, CX_PAD_X)
 
     # A and A_N gate contacts are the input pins
     for side, net in ((-1, "A_N"), (1, "A")):

@@ -12,9 +12,8 @@ is the one place where the halves differ.
 """
 
 from . import latch
-from .devices import input_pin, line_contact, m1, m1_contact, poly, poly_contact, strip, via1
-from .network import EVAL_Y, NETWORK_Y, PIN_Y, foot
-from .template import T
+from .devices import input_pin, m1, m1_contact, poly, poly_contact, strip, via1
+from .network import NETWORK_Y, PIN_Y, cx_gates, eval_risers, foot
 
 SITES = 15
 PORTS = "A A_N B B_N Y Y_N VPC DISCHG EVAL CX VSS"
@@ -40,7 +39,6 @@ RUN_Y = (6.55, 6.96)     # Metal2 levels, either side of the EVAL poly
 
 def draw(canvas, width):
     c = width / 2
-    phase = T["phase_y"]
     latch.draw(canvas, c, c - OUT_X, c + OUT_X)
 
     # main strip, X in the middle under MN8
@@ -72,20 +70,9 @@ def draw(canvas, width):
             via1(canvas, end, level)
         canvas.box("Metal2", c + left - 0.105, level - 0.10, c + right + 0.105, level + 0.10)
 
-    # EVAL out to both edges and down to its line
-    poly(canvas, c - EVAL_X, EVAL_Y, c + EVAL_X, EVAL_Y)
-    for side in (-1, 1):
-        x = c + side * EVAL_X
-        poly_contact(canvas, x, EVAL_Y)
-        m1_contact(canvas, x, EVAL_Y)
-        m1(canvas, x, phase["EVAL"], x, EVAL_Y)
-        via1(canvas, x, phase["EVAL"])
-
-    # CX gates down onto their line
-    for side in (-1, 1):
-        gate = c + side * CX_X
-        poly(canvas, gate, NETWORK_Y - 0.18, gate, phase["CX"])
-        line_contact(canvas, c + side * CX_PAD_X, phase["CX"])
+    # EVAL out to both edges, CX gates down onto their line
+    eval_risers(canvas, c, EVAL_X)
+    cx_gates(canvas, c, CX_X, CX_PAD_X)
 
     # B and B_N pins under their gates
     for side, net in ((-1, "B"), (1, "B_N")):

@@ -25,6 +25,8 @@ def mux2_search():
 @pytest.mark.parametrize("netlist, cell", [
     (NETLISTS / "cssal_buf_1.spice", "cssal_buf_1"),
     (NETLISTS / "cssal_and2_1.spice", "cssal_and2_1"),
+    (NETLISTS / "cssal_xor2_1.spice", "cssal_xor2_1"),
+    (NETLISTS / "cssal_mux2_1.spice", "cssal_mux2_1"),
     (CASES / "network_xor2.spice", "cssal_xor2_1"),
     (CASES / "network_mux2.spice", "cssal_mux2_1"),
 ])
@@ -70,9 +72,10 @@ def test_search_finds_mirror_network(mux2_search):
     assert networks.judge(chosen, inputs, function).passed
 
 
-def test_search_result_is_the_case_network(mux2_search):
+@pytest.mark.parametrize("netlist", [CASES / "network_mux2.spice", NETLISTS / "cssal_mux2_1.spice"])
+def test_search_result_is_the_drawn_network(mux2_search, netlist):
     chosen = mux2_search.space.devices(mux2_search.chosen, mux2_search.mirror)
-    drawn = networks.read_network(CASES / "network_mux2.spice", "cssal_mux2_1")
+    drawn = networks.read_network(netlist, "cssal_mux2_1")
     assert networks.same_network(chosen, drawn)
     assert {device.drain for device in chosen if device.gate in ("S", "S_N")} == {"NY", "NY_N"}
 

@@ -4,6 +4,8 @@ CELLS   := cssal_buf_1 cssal_and2_1 cssal_xor2_1 cssal_mux2_1
 PYTHON  ?= python3
 SIGNOFF ?= signoff
 CONFIG  := signoff/obrail.toml
+CORNERS := tt ss
+JOBS    ?= $(shell nproc)
 
 export PDK_ROOT ?= /opt/pdk
 # the kit's .spiceinit and xschemrc read PDK
@@ -13,8 +15,12 @@ NETLISTS := $(CELLS:%=build/netlist/%.spice)
 GDS      := $(CELLS:%=build/gds/%.gds)
 LEFS     := $(CELLS:%=build/lef/%.lef) build/lef/obrail_site.lef
 LAYOUT_PY := $(wildcard layout/*.py) doc/template.rst
+EXTRACTED := $(CELLS:%=build/extracted/%.spice)
+LIBS     := $(CORNERS:%=build/lib/obrail_%.lib)
+VERILOGS := $(CELLS:%=build/verilog/%.v)
+MODEL_PY := obrail/characterise.py obrail/liberty.py obrail/function.py obrail/ngspice.py
 
-.PHONY: all setup views netlists lef extract signoff test clean
+.PHONY: all setup views netlists lef extract characterise models lib verilog signoff test clean
 
 all: setup views signoff
 
@@ -53,10 +59,31 @@ netlists: $(NETLISTS)
 lef: $(LEFS)
 	cp $^ lef/
 
-extract: views
+lib: $(LIBS)
+	cp $^ lib/
+
+verilog: $(VERILOGS)
+	cp $^ verilog/
+
+# netlists with parasitics, as sign-off simulates them
+extract: $(EXTRACTED)
+
+$(EXTRACTED) &: $(GDS) $(CELLS:%=netlist/%.spice) $(CONFIG)
 	$(SIGNOFF) extract $(CONFIG)
 
-signoff: views
+# static-mode Liberty from ngspice runs on the extracted netlists, and the
+# Verilog models with their delays
+characterise: $(LIBS)
+
+$(LIBS) &: $(EXTRACTED) $(MODEL_PY) signoff/obrail.limits.toml $(CELLS:%=lef/%.lef)
+	$(PYTHON) -m obrail.characterise $(CELLS) $(CORNERS:%=--corner %) --out build/lib --jobs $(JOBS)
+
+models: $(LIBS) $(VERILOGS)
+
+$(VERILOGS) &: build/lib/obrail_tt.lib obrail/verilog.py
+	$(PYTHON) -m obrail.verilog build/lib/obrail_tt.lib $(CELLS) --out build/verilog
+
+signoff: views models
 	$(SIGNOFF) run $(CONFIG)
 
 test: setup extract

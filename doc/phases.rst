@@ -46,9 +46,27 @@ Static mode
 With VPC, EVAL and CX held at VDD and DISCHG at 0, a cell is a static
 differential cascode gate with a latch, and its outputs follow the inputs
 directly. This is the mode that sign-off simulates through the ``bias``
-setting of ``signoff/obrail.toml`` for its logic check, and the mode the
-Verilog models and the Liberty files describe. The Liberty files are not built
-yet.
+setting of ``signoff/obrail.toml`` for its logic, liberty and arcs checks.
+
+Which mode each view describes
+------------------------------
+
+=============================  ===========  ==========================================
+View                           Mode         Notes
+=============================  ===========  ==========================================
+schematic, layout, LEF         both         the same transistors serve both modes
+``lib/obrail_tt.lib``,         static       timing, pin capacitance, leakage and
+``lib/obrail_ss.lib``                       internal energy with the bias above
+``verilog/CELL.v``             static       function of the legal inputs, with
+                                            ``specify`` delays from the tt Liberty
+function test                  adiabatic    the four phases above, tt, 12.5 MHz
+energy-balance bench           adiabatic    not built yet
+=============================  ===========  ==========================================
+
+A timing figure of the Liberty files is therefore a delay from an input rail
+to an output rail with the power clock held high. It says nothing of the
+adiabatic cycle, in which the outputs are valid only in hold and the delay is
+set by the phases.
 
 Enable inputs
 -------------

@@ -116,39 +116,22 @@ def first_abort(log: str) -> str | None:
     return None
 
 
-def run(circuit: str, probes: Sequence[str], stop: float, max_step: float, folder: Path, *,
-        includes: Sequence[Path] = (), corner: str = "tt", temperature: float = 25.0,
-        max_points: int | None = None, timeout: float = 1800.0,
-        program: str = "ngspice", title: str = "obrail bench") -> Waveforms:
-    """Run one transient in folder and return the probed vectors, or raise SimulationError."""
-    for probe in probes:
-        if not probe or any(character.isspace() for character in probe):
-            raise ValueError(f"probe {probe!r} must be a single ngspice expression without spaces")
-
+def run_deck(text: str, folder: Path, *, timeout: float = 1800.0, program: str = "ngspice",
+             bound: int | None = None) -> str:
+    """Run a whole deck in folder with one thread and return its log, or raise SimulationError."""
     executable = shutil.which(program)
     if executable is None:
         raise SimulationError(f"{program} is not on PATH")
-
-    for path in includes:
-        if not Path(path).is_file():
-            raise SimulationError(f"{path}: netlist not found")
 
     spiceinit = pdk_root() / KIT / "libs.tech/ngspice/.spiceinit"
     if not spiceinit.is_file():
         raise SimulationError(f"{spiceinit}: kit .spiceinit not found")
 
-    if max_points is None:
-        max_points = 10 * int(stop / max_step) + 1000
-
     # setup
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     shutil.copyfile(spiceinit, folder / ".spiceinit")
-    (folder / VECTORS).unlink(missing_ok=True)
-    (folder / DECK).write_text(deck(circuit, probes, stop, max_step, includes=includes,
-                                    corner=corner, temperature=temperature,
-                                    max_points=max_points, title=title))
-
+    (folder / DECK).write_text(text)
     environment = dict(os.environ, PDK=KIT, PDK_ROOT=str(pdk_root()), OMP_NUM_THREADS="1")
 
     # The time-out only catches a hung process. The step bound in the deck is the real limit.
@@ -166,8 +149,31 @@ def run(circuit: str, probes: Sequence[str], stop: float, max_step: float, folde
     if result.returncode != 0:
         raise SimulationError(f"ngspice exited with code {result.returncode}: {abort} ({folder / LOG})")
     if "condition met" in log:
-        raise SimulationError(f"run stopped at the bound of {max_points} time points ({folder / LOG})")
+        raise SimulationError(f"run stopped at the bound of {bound} time points ({folder / LOG})")
     if abort:
         raise SimulationError(f"ngspice reported: {abort} ({folder / LOG})")
+    return log
 
+
+def run(circuit: str, probes: Sequence[str], stop: float, max_step: float, folder: Path, *,
+        includes: Sequence[Path] = (), corner: str = "tt", temperature: float = 25.0,
+        max_points: int | None = None, timeout: float = 1800.0,
+        program: str = "ngspice", title: str = "obrail bench") -> Waveforms:
+    """Run one transient in folder and return the probed vectors, or raise SimulationError."""
+    for probe in probes:
+        if not probe or any(character.isspace() for character in probe):
+            raise ValueError(f"probe {probe!r} must be a single ngspice expression without spaces")
+
+    for path in includes:
+        if not Path(path).is_file():
+            raise SimulationError(f"{path}: netlist not found")
+
+    if max_points is None:
+        max_points = 10 * int(stop / max_step) + 1000
+
+    folder = Path(folder)
+    (folder / VECTORS).unlink(missing_ok=True)
+    text = deck(circuit, probes, stop, max_step, includes=includes, corner=corner,
+                temperature=temperature, max_points=max_points, title=title)
+    run_deck(text, folder, timeout=timeout, program=program, bound=max_points)
     return read_vectors(folder / VECTORS, probes, stop)

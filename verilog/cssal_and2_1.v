@@ -1,11 +1,18 @@
 // cssal_and2_1: dual-rail AND, Y = A & B and Y_N = !(A & B)
+// Written by python3 -m obrail.verilog from obrail_tt.lib; delays at 0.08 ns input slew and 2 fF on each output.
 `timescale 1ns / 1ps
 module cssal_and2_1 (A, A_N, B, B_N, Y, Y_N, DISCHG, EVAL, CX);
   input A, A_N, B, B_N;
   output Y, Y_N;
   input DISCHG, EVAL, CX;
 
-  // one branch of the network conducts for each legal input pair
   assign Y = A & B;
-  assign Y_N = (A_N & B) | B_N;
+  assign Y_N = A_N | B_N;
+
+  specify
+    (A => Y) = (0.6116, 0.1511);
+    (B => Y) = (0.6806, 0.1884);
+    (A_N => Y_N) = (0.6072, 0.1418);
+    (B_N => Y_N) = (0.7088, 0.1721);
+  endspecify
 endmodule

@@ -1,11 +1,20 @@
-// cssal_mux2_1: dual-rail multiplexer, Y = S ? B : A and Y_N = S ? B_N : A_N
+// cssal_mux2_1: dual-rail multiplexer, Y = S ? B : A and Y_N = !Y
+// Written by python3 -m obrail.verilog from obrail_tt.lib; delays at 0.08 ns input slew and 2 fF on each output.
 `timescale 1ns / 1ps
 module cssal_mux2_1 (A, A_N, B, B_N, S, S_N, Y, Y_N, DISCHG, EVAL, CX);
   input A, A_N, B, B_N, S, S_N;
   output Y, Y_N;
   input DISCHG, EVAL, CX;
 
-  // the network pulls down NY_N through S and B or S_N and A, NY through the complements
-  assign Y = (S & B) | (S_N & A);
-  assign Y_N = (S & B_N) | (S_N & A_N);
+  assign Y = (S & B) | (~S & A);
+  assign Y_N = (S_N & A_N) | (~S_N & B_N);
+
+  specify
+    (A => Y) = (0.6072, 0.1630);
+    (B => Y) = (0.6070, 0.1626);
+    (S => Y) = (0.5960, 0.1543);
+    (A_N => Y_N) = (0.6073, 0.1631);
+    (B_N => Y_N) = (0.6071, 0.1627);
+    (S_N => Y_N) = (0.5960, 0.1545);
+  endspecify
 endmodule

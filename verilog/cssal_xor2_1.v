@@ -1,11 +1,18 @@
 // cssal_xor2_1: dual-rail XOR, Y = A ^ B and Y_N = !(A ^ B)
+// Written by python3 -m obrail.verilog from obrail_tt.lib; delays at 0.08 ns input slew and 2 fF on each output.
 `timescale 1ns / 1ps
 module cssal_xor2_1 (A, A_N, B, B_N, Y, Y_N, DISCHG, EVAL, CX);
   input A, A_N, B, B_N;
   output Y, Y_N;
   input DISCHG, EVAL, CX;
 
-  // the B branch pulls NY_N through A_N and NY through A, the B_N branch the other way
-  assign Y = (A_N & B) | (A & B_N);
-  assign Y_N = (A & B) | (A_N & B_N);
+  assign Y = A ^ B;
+  assign Y_N = ~(A_N ^ B_N);
+
+  specify
+    (A => Y) = (0.6028, 0.1438);
+    (B => Y) = (0.6871, 0.1757);
+    (A_N => Y_N) = (0.5957, 0.1445);
+    (B_N => Y_N) = (0.6908, 0.1778);
+  endspecify
 endmodule

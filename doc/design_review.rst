@@ -53,7 +53,7 @@ First review
      - One ngspice run per grid point would take 18 to 40 minutes against a 10 minute budget.
      - serious
      - One session per arc and corner alters slew and load inside it.
-     - Not built yet (characteriser).
+     - ``obrail/characterise.py`` runs one ngspice session for each arc and corner and alters side state, edge, slew and load inside it. Both corners of the four cells take 276 s on two cores (``doc/ci.rst``), and ``signoff run`` re-simulates the tables in its arcs check, which passes.
    * - R8
      - Input and control lines carry data-dependent energy (3.2% NED against 0.05% on VPC).
      - serious

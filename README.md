@@ -17,10 +17,11 @@ The library holds the four central cells, drawn on the template of
 | `cssal_mux2_1` | Y = S ? B : A, Y_N = !Y | 7.20 x 7.56 |
 
 Each cell has an xschem schematic in `cells/` (the only netlist source), a
-`klayout.db` layout generator in `layout/`, a LEF abstract in `lef/` and a
-Verilog model in `verilog/`. The rail-balance deck, the branch-symmetry check,
-the energy-balance bench, Liberty and the routed block are not built yet; they
-are on the open list, `signoff/pending`.
+`klayout.db` layout generator in `layout/`, a LEF abstract in `lef/`, static-mode
+Liberty at tt and ss in `lib/` and a Verilog model in `verilog/`, whose delays
+come from the Liberty file (`doc/liberty.rst`). The rail-balance deck, the
+branch-symmetry check, the energy-balance bench and the routed block are not
+built yet; they are on the open list, `signoff/pending`.
 
 ## Use
 
@@ -30,15 +31,18 @@ The two commands do all the set-up:
     make test     # build, extract and run the tests
 
 `make` rebuilds the netlists from the schematics, the GDS and LEF from the
-generators (under `build/`, never committed), and then runs
-`signoff run signoff/obrail.toml`. `make netlists` and `make lef` copy fresh
-builds over the committed views.
+generators (under `build/`, never committed), extracts the cells with
+`signoff extract`, characterises them with ngspice into Liberty and writes the
+Verilog models, and then runs `signoff run signoff/obrail.toml`. `make netlists`,
+`make lef`, `make lib` and `make verilog` copy fresh builds over the committed
+views. The characterisation runs `JOBS` ngspice sessions at once (default: the
+number of cores).
 
 ## Tools
 
 The project needs these tools on the machine: xschem, ngspice, Magic, Netgen,
 KLayout with its Python module, the IHP SG13G2 kit under `$PDK_ROOT`, and
-`signoff`. Python 3.11 with `klayout`, `networkx` and `pytest` runs the
+`signoff`. Python 3.11 with `klayout`, `networkx`, `numpy` and `pytest` runs the
 generators and tests; both make commands install these packages with pip.
 
 `signoff` is the project's sign-off. It is configured in `signoff/obrail.toml`,

@@ -19,8 +19,10 @@ EXTRACTED := $(CELLS:%=build/extracted/%.spice)
 LIBS     := $(CORNERS:%=build/lib/obrail_%.lib)
 VERILOGS := $(CELLS:%=build/verilog/%.v)
 MODEL_PY := obrail/characterise.py obrail/liberty.py obrail/function.py obrail/ngspice.py
+TECH_LEF := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/lef/sg13g2_tech.lef
+BLOCK    := build/block/obrail_block
 
-.PHONY: all setup views netlists lef extract characterise models lib verilog signoff test clean
+.PHONY: all setup views netlists lef extract characterise models lib verilog block blocknet signoff test clean
 
 all: setup views signoff
 
@@ -83,7 +85,24 @@ models: $(LIBS) $(VERILOGS)
 $(VERILOGS) &: build/lib/obrail_tt.lib obrail/verilog.py
 	$(PYTHON) -m obrail.verilog build/lib/obrail_tt.lib $(CELLS) --out build/verilog
 
-signoff: views models
+# the routed block: netlist, OpenROAD, then GDS with the cells' own layouts
+block: $(BLOCK).gds
+
+blocknet: $(BLOCK).v
+	cp $< block/
+
+$(BLOCK).v build/block/template.tcl &: block/generate.py $(CONFIG) $(CELLS:%=netlist/%.spice) doc/template.rst
+	$(PYTHON) block/generate.py build/block
+
+$(BLOCK).odb $(BLOCK).def &: $(BLOCK).v build/block/template.tcl block/flow.tcl block/block.tcl $(LEFS)
+	TECH_LEF=$(TECH_LEF) CELL_LEFS="build/lef/obrail_site.lef $(CELLS:%=build/lef/%.lef)" \
+	  NETLIST=$(BLOCK).v OUT=build/block openroad -exit -no_init -log build/block/flow.log block/flow.tcl > /dev/null
+	@test -f $(BLOCK).odb || { echo "block flow wrote no database, see build/block/flow.log" >&2; exit 1; }
+
+$(BLOCK).gds: $(BLOCK).def block/stream.py $(GDS)
+	$(PYTHON) block/stream.py $< $@ $(TECH_LEF) build/lef/obrail_site.lef $(CELLS:%=build/lef/%.lef) -- $(GDS)
+
+signoff: views models block
 	$(SIGNOFF) run $(CONFIG)
 
 test: setup extract

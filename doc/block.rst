@@ -1,0 +1,59 @@
+Routed block
+============
+
+The block shows that the cells route in a real block. It holds every row cell
+of the library in as many rows as there are cells, and each row holds every
+cell once, turned by one place from the row below, so the rows are equally
+wide and every cell meets every other on both sides. The cells form one chain:
+each takes its first input pair from the cell before it and its other input
+pairs from the block's inputs I1 and I2, and the last cell drives Y and Y_N.
+
+``block/generate.py`` writes the netlist from the cell list of
+``signoff/obrail.toml`` and the pins of each cell's schematic netlist, so a
+cell added to the library is in the block at the next ``make block``. The
+committed ``block/obrail_block.v`` is compared with the rebuilt one by
+``signoff``, and ``make blocknet`` refreshes it.
+
+Flow
+----
+
+``block/flow.tcl`` runs in OpenROAD. It reads the kit's technology LEF and our
+LEF, makes rows of ``obrail_site`` (OpenROAD alternates their orientation, so
+every cell is also used flipped), and places the cells with our own script
+(``block/block.tcl``): rows bottom up, cells left to right with no gaps, so
+that the phase lines and the VSS rails of a row join by abutment. The signal
+nets are routed on Metal2 to Metal5 by OpenROAD's global and detailed routers.
+``block/stream.py`` then writes the GDS in KLayout from the DEF, with the
+kit's layer map and our cells' own GDS in place of their abstracts.
+
+Phase lines and supplies
+------------------------
+
+VPC is a power net, which the signal router does not route, and the other
+phase lines are marked special for the same reason. The flow joins them
+itself. Each row's VPC, DISCHG, EVAL and CX lines are carried out of the row
+on Metal2 into the left margin, and each VSS rail on Metal1, and one Metal4
+strap for each net joins the rows through a via stack. Each strap ends in the
+block's pin for its net at the top.
+
+This first block has one set of phase lines for every row, so all its cells
+are in the same phase and the block is a layout test, not a pipeline. A
+four-phase block, with one row for each phase and each row's lines brought to
+its own straps through tap cells, follows once ``cssal_pctap_1`` and
+``cssal_endcap_1`` are drawn.
+
+Checks run
+----------
+
+``signoff run`` checks that the block uses every row cell as it is now drawn,
+and runs the kit's KLayout DRC and LVS on its GDS (its ``routed`` check). It
+does not check the block's timing, antennas or density. The detailed router
+ends with no violation, and the routed check passes.
+
+The router spends most of its time on one pin. In the top row, the S pin of
+``cssal_mux2_1`` lies 0.39 um under the cell's Metal2 run that joins its X
+contacts, and the CX phase line lies below it, so the pin can be left only by
+a via stacked straight up to Metal3. The detailed router reaches it only in
+its slow "stubborn tiles" iteration, which takes about three and a half of
+the flow's four and a half minutes. Moving that Metal2 run higher in the cell
+would free the pin.

@@ -41,8 +41,8 @@ number of cores).
 ## Tools
 
 The project needs these tools on the machine: xschem, ngspice, Magic, Netgen,
-KLayout with its Python module, the IHP SG13G2 kit under `$PDK_ROOT`, and
-`signoff`. Python 3.11 with `klayout`, `networkx`, `numpy` and `pytest` runs the
+KLayout with its Python module, OpenROAD, the IHP SG13G2 kit under `$PDK_ROOT`,
+and `signoff`. Python 3.11 with `klayout`, `networkx`, `numpy` and `pytest` runs the
 generators and tests; both make commands install these packages with pip.
 
 `signoff` is the project's sign-off. It is configured in `signoff/obrail.toml`,

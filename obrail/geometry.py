@@ -7,6 +7,7 @@ extra pair given by the caller.
 """
 
 import importlib.util
+import json
 import os
 import subprocess
 import sys
@@ -143,6 +144,7 @@ def measure(gds, netlist, cell: str, work) -> dict[str, NetGeometry]:
         raise GeometryError(str(error)) from None
     if not figures:
         raise GeometryError(f"{gds}: the deck found no nets in {cell}")
+    (work / f"{cell}.geometry.json").write_text(json.dumps(figures, indent=1, sort_keys=True) + "\n")
 
     return {name.upper(): NetGeometry(layers={layer: (float(area), float(perimeter))
                                               for layer, (area, perimeter) in net["layers"].items()},

@@ -206,9 +206,14 @@ def test_garbled_layout_and_missing_cell(tmp_path):
         deck.measure(draw(tmp_path / "probe.gds"), "nokit_cell")
 
 
-def test_missing_lvs_database(tmp_path):
+def test_missing_and_garbled_lvs_database(tmp_path):
+    layout = draw(tmp_path / "probe.gds")
     with pytest.raises(deck.DeckError, match="LVS database not found"):
-        deck.measure(draw(tmp_path / "probe.gds"), "probe", tmp_path / "none.lvsdb")
+        deck.measure(layout, "probe", tmp_path / "none.lvsdb")
+    garbled = tmp_path / "garbled.lvsdb"
+    garbled.write_text("not an LVS database\n")
+    with pytest.raises(deck.DeckError, match="no cross-reference"):
+        deck.measure(layout, "probe", garbled)
 
 
 def test_lvs_mismatch_fails(tmp_path):

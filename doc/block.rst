@@ -50,10 +50,13 @@ and runs the kit's KLayout DRC and LVS on its GDS (its ``routed`` check). It
 does not check the block's timing, antennas or density. The detailed router
 ends with no violation, and the routed check passes.
 
-The router spends most of its time on one pin. In the top row, the S pin of
-``cssal_mux2_1`` lies 0.39 um under the cell's Metal2 run that joins its X
-contacts, and the CX phase line lies below it, so the pin can be left only by
-a via stacked straight up to Metal3. The detailed router reaches it only in
-its slow "stubborn tiles" iteration, which takes about three and a half of
-the flow's four and a half minutes. Moving that Metal2 run higher in the cell
-would free the pin.
+The detailed router needs most of the flow's time. Run alone, the flow took
+four and a half minutes, of which the router's last "stubborn tiles" iteration
+took three and a half to clear two violations, and eight and a half minutes
+while other jobs shared the machine. A run stopped after six iterations left
+two Metal2 shorts between the S input net (I2) and the Metal2 run that joins
+the X contacts of ``cssal_mux2_1`` in the top row, which lies 0.39 um above
+the S pin, with the CX line below it. Moving that run 0.3 um higher kept the
+cell clean in DRC and LVS, but the flow on it had not finished after five and
+a half minutes, so the change was not kept. The router's time is still to be
+understood.

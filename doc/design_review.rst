@@ -33,7 +33,7 @@ First review
      - The sign-off lef check wants a USE POWER and a USE GROUND rail across each row cell, and VSS was the only rail.
      - serious
      - VPC, whose Metal2 line crosses the cell, is USE POWER.
-     - ``signoff run`` lef items on both cells; ``tests/test_lef.py`` checks both rails span the cell. The block's LVS is not built yet.
+     - ``signoff run`` lef items on all four cells; ``tests/test_lef.py`` checks both rails span the cell. In the routed block the rows' VPC, phase lines and VSS rails are joined by straps of the flow's own (``doc/block.rst``), and the block's GDS passes the kit's DRC and LVS in the ``signoff`` routed check.
    * - R4
      - xschem writes the checkout's absolute path into each netlist, so a committed netlist never equals a rebuilt one.
      - serious

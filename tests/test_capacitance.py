@@ -1,8 +1,14 @@
+import os
+import re
+import shutil
+import subprocess
 from pathlib import Path
 
+import klayout.db as db
 import pytest
 
 from obrail import capacitance
+from obrail.ngspice import pdk_root
 
 ROOT = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases"
@@ -146,6 +152,41 @@ def test_missing_netlist_fails():
 def test_command_fails_on_missing_netlist(capsys):
     assert capacitance.main(["cssal_buf_1", str(CASES / "capacitance_missing.spice"),
                              "--schematic", str(BUF)]) == 2
+
+
+# Magic's Metal1 capacitance
+
+def test_metal1_wire_by_hand(tmp_path):
+    if shutil.which("magic") is None:
+        pytest.fail("magic is not on PATH")
+    magic = pdk_root() / "ihp-sg13g2" / "libs.tech" / "magic"
+
+    length, width = 10.0, 2.0
+    layout = db.Layout()
+    layout.dbu = 0.001
+    cell = layout.create_cell("wire")
+    metal1 = layout.layer(8, 0)
+    cell.shapes(metal1).insert(db.DBox(0, 0, length, width))
+    cell.shapes(metal1).insert(db.DText("WIRE", length / 2, width / 2))
+    layout.write(str(tmp_path / "wire.gds"))
+
+    script = tmp_path / "extract.tcl"
+    script.write_text("gds read wire.gds\nload wire\nselect top cell\nextract style\nextract all\n"
+                      "ext2spice cthresh 0\next2spice -o wire.spice\nquit -noprompt\n")
+    run = subprocess.run(["magic", "-dnull", "-noconsole", "-rcfile", str(magic / "ihp-sg13g2.magicrc"),
+                          str(script)], cwd=tmp_path, capture_output=True, text=True, timeout=120,
+                         env={**os.environ, "PDK_ROOT": str(pdk_root())})
+    assert 'The current style is "ngspice()"' in run.stdout, run.stdout + run.stderr
+    lines = [line.split() for line in (tmp_path / "wire.spice").read_text().splitlines()
+             if line.startswith("C")]
+    assert len(lines) == 1 and {name.upper() for name in lines[0][1:3]} == {"WIRE", "SUB"}, lines
+
+    # ihp-sg13g2-extract.tech, nominal variant: metal1 over field
+    rules = (magic / "ihp-sg13g2-extract.tech").read_text()
+    assert re.search(r"defaultareacap\s+allm1 metal1 35\.015\b", rules)
+    assert re.search(r"defaultperimeter\s+allm1 metal1 39\.585\b", rules)
+    hand = length * width * 35.015 + 2 * (length + width) * 39.585
+    assert capacitance.networks.value(lines[0][3]) == pytest.approx(hand * ATTO, rel=0.01)
 
 
 # drawn cells

@@ -1,20 +1,113 @@
 Balance checks
 ==============
 
-The rail-balance deck, the branch-symmetry check and the energy-balance bench
-are not built yet. Their figures stand on ``signoff/pending``. This page holds
-the rules they must follow where reviews of the plan found a gap, so that they
-are built that way.
+The rail-balance deck is built and runs on every drawn cell inside
+``signoff run``. The branch-symmetry check and the energy-balance bench are not
+built yet, and their figures stand on ``signoff/pending``. For those two this
+page holds the rules that reviews of the plan added, so that they are built
+that way.
 
 Rail-balance deck
 -----------------
 
-Besides the pairs found by name (X and X_N), the deck must compare the internal
-node pairs that the branch-symmetry check matches, such as N1 and N2 in the XOR,
-with the same limits on cuts, area, perimeter and capacitance. A deck that
+``python3 -m obrail.rails CELL`` runs the deck on one cell and prints the three
+figures of its rails rows. It has two halves.
+
+The geometry half runs the kit's KLayout LVS (``run_lvs.py``) on the cell's
+GDS against its xschem netlist. An LVS that does not match stops the deck. The
+deck (``decks/rail_geometry.py``) then extracts the nets again on the kit's
+layers with ``klayout.db`` and names each one through the LVS cross-reference,
+so every net carries its schematic name. For every pair declared by naming (X
+and X_N) it compares, layer by layer, the area and perimeter of the net's
+source and drain Activ, GatPoly, Metal1 and the metals above, and the count of
+each cut layer (Cont, Via1, Via2).
+
+The capacitance half (``obrail/capacitance.py``) reads the netlist with
+parasitics of the run (``$SIGNOFF_NETLIST`` under ``signoff``, so that a fault
+copy is measured as built), takes the wiring from Magic's capacitors and adds
+the junction capacitance of every device terminal from its ad, as, pd and ps
+and the kit's zero-bias junction values. For each legal input vector the
+rising set is the rising output rail with every node joined to it in hold, and
+the falling set is the rest of the dual-rail nodes. For each set the deck sums
+its total capacitance and its coupling to every line that moves while the
+rising set is high: VPC together with P, EVAL, CX, DISCHG and the active rail
+of each input (the true rail for an input at 1). Each of these sums must be the
+same in every vector. Net names match without regard to case, and a schematic
+net missing from the netlist stops the deck.
+
+===================================  =================================================
+Figure                               Limit
+===================================  =================================================
+area on a layer                      2% of the larger, or 0.005 um2 if that is larger
+perimeter on a layer                 2% of the larger, or 0.2 um if that is larger
+cut count on a layer                 equal
+spread of a sum over the vectors     1% of the largest total of its set
+===================================  =================================================
+
+The bench prints ``layers_over_limit`` (pairs and layers whose area or
+perimeter misses, each counted once), ``cuts_unequal`` (pairs and cut layers
+whose counts differ) and ``cap_mismatch_pct`` (the largest spread, as a share
+of its set's largest total). A report for each cell under ``build/rails/``
+lists every pair, layer, vector and line and marks each miss.
+
+The junction values come from the model cards of ``sg13g2_moslv_parm.lib``
+(cjorbot, cjorsti and cjorgat, with the ``mos_tt`` multipliers), and pd and ps
+include the gate edge, as the kit's PSP source takes them. NMOS junctions load
+VSS and PMOS junctions the n-well, which is VPC in our cells.
+
+Results
+~~~~~~~
+
+These figures come from ``signoff run`` on the cells as committed with the
+deck (the ``rails_*`` benches, reports in ``build/rails/``).
+
+=================  ==========  =========  ==========================================================
+Cell               cap (%)     layers     where the largest miss is
+=================  ==========  =========  ==========================================================
+``cssal_buf_1``    1.27        0          rising set to DISCHG, 660.5 aF (A=0) against 618.9 aF (A=1)
+``cssal_and2_1``   14.55       3          rising total, 5.56 fF (AB=11) against 4.75 fF (AB=00)
+``cssal_xor2_1``   9.72        4          rising total, 5.85 fF (AB=11) against 5.28 fF (AB=00)
+``cssal_mux2_1``   1.52        2          rising set to the active S rail, 68.8 aF against 5.1 aF
+=================  ==========  =========  ==========================================================
+
+Every cell has equal cut counts on every named pair except the MUX2, whose S
+has one contact and S_N two. In the AND the rising set's coupling to EVAL is
+0.63 fF at AB=11 and 0.04 fF at the other vectors, because the EVAL riser runs
+beside Y only. In the XOR the spread comes from N1 and N1_N, which cross the
+cell on two Metal2 levels. The buffer, a mirror image but for the
+cross-coupling of the output stage, misses the 1% limit by its coupling to
+DISCHG. The junction part of every set is the same in every vector in all four
+cells, so the spreads come from the wiring. Each miss stands on
+``signoff/pending`` with its figure.
+
+Two faults check the geometry half on the buffer. A Metal1 jog of 0.16 by
+0.16 um on Y_N, the rail whose wiring the clean report shows larger, lands
+just past the area limit and fails ``rails_buf_layers``, and one extra contact
+on NY fails ``rails_buf_cuts``. Both pass LVS.
+
+Known limits, each kept as a test case:
+
+- The kit's KLayout LVS matches ports by name, so a netlist with A and A_N
+  exchanged only in its ``.subckt`` line passes it and the deck measures the
+  cell. The sign-off LVS (Magic and Netgen) refuses that netlist.
+- The review's harmless coupling of NY to X (18.68 aF in the AND) is not
+  harmless under the set rule, because NY rises with Y at AB=11 and X then
+  loads the rising set in that vector only. The deck flags it.
+- One drain widened by 0.01 um2 adds about 10 aF, which the deck sees on a
+  small network but which is 0.15% to 0.3% of the 3.3 fF to 6.7 fF totals of
+  the drawn cells, under the 1% limit. The geometry half catches it as an
+  Activ area miss only on a named pair.
+
+Internal pairs
+~~~~~~~~~~~~~~
+
+Besides the pairs found by name, the deck must compare the internal node pairs
+that the branch-symmetry check matches, with the same limits. A deck that
 compares only named pairs passes a cell in which one evaluation branch has one
 more contact than its twin: the extra capacitance can stay under the 1% limit,
-and the netlist that the symmetry check reads holds no contact counts.
+and the netlist that the symmetry check reads holds no contact counts. The XOR
+and the MUX2 name their twin branch nodes (N1 and N1_N, N2 and N2_N), so the
+deck compares them now. Other matches wait for the symmetry check.
 
 Branch-symmetry check
 ---------------------

@@ -6,6 +6,9 @@ SIGNOFF ?= signoff
 CONFIG  := signoff/obrail.toml
 CORNERS := tt ss
 JOBS    ?= $(shell nproc)
+# klayout-pex needs Python 3.12 or later
+KPEX_PYTHON ?= /root/.pyenv/versions/3.12.1/bin/python
+KPEX_VENV := build/kpex-venv
 
 export PDK_ROOT ?= /opt/pdk
 # the kit's .spiceinit and xschemrc read PDK
@@ -27,12 +30,25 @@ all: setup views signoff
 # Python packages the generators and tests import, as pyproject.toml lists them
 REQUIREMENTS = $(PYTHON) -c 'import tomllib; p = tomllib.load(open("pyproject.toml", "rb"))["project"]; print(*p["dependencies"], *p["optional-dependencies"]["test"], sep="\n")'
 
-setup: build/.python-packages
+setup: build/.python-packages $(KPEX_VENV)/.installed
 
 build/.python-packages: pyproject.toml
 	@mkdir -p $(@D)
 	$(REQUIREMENTS) > build/requirements.txt
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r build/requirements.txt
+	@touch $@
+
+# klayout-pex in a virtual environment of its own, as the kpex group of pyproject.toml lists it
+KPEX_REQUIREMENTS = $(PYTHON) -c 'import tomllib; p = tomllib.load(open("pyproject.toml", "rb"))["project"]; print(*p["optional-dependencies"]["kpex"], sep="\n")'
+
+$(KPEX_VENV)/.installed: pyproject.toml
+	@mkdir -p build
+	@$(KPEX_PYTHON) -c 'import sys; sys.exit(sys.version_info < (3, 12))' || \
+	  { echo "klayout-pex needs Python 3.12 or later; set KPEX_PYTHON" >&2; exit 1; }
+	$(KPEX_PYTHON) -m venv --clear $(KPEX_VENV)
+	$(KPEX_REQUIREMENTS) > build/requirements-kpex.txt
+	$(KPEX_VENV)/bin/python -m pip install --quiet --disable-pip-version-check -r build/requirements-kpex.txt
+	$(KPEX_VENV)/bin/kpex --version
 	@touch $@
 
 views: $(NETLISTS) $(GDS) $(LEFS)

@@ -118,7 +118,7 @@ class Difference:
     half_limit: float
 
     @property
-    def counts(self) -> bool:
+    def past_half_limit(self) -> bool:
         return abs(self.value) > self.half_limit
 
 
@@ -152,6 +152,6 @@ def sense_conflicts(first: Couplings, second: Couplings, net: str, complement: s
     for other in others:
         one = difference(first, net, complement, other, limit)
         two = difference(second, net, complement, other, limit)
-        if one.counts and two.counts and (one.value > 0) != (two.value > 0):
+        if one.past_half_limit and two.past_half_limit and (one.value > 0) != (two.value > 0):
             conflicts.append(Conflict(net, complement, other, one, two))
     return conflicts

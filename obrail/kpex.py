@@ -5,6 +5,7 @@ import shutil
 import subprocess
 import sys
 import time
+from collections import Counter
 from pathlib import Path
 
 import klayout.db as kdb
@@ -179,8 +180,8 @@ def inner_point(polygon) -> kdb.Point:
                      sum(point.y for point in points) // len(points))
 
 
-def rename(capacitors, names: dict[str, str], source: Path) -> Couplings:
-    couplings: Couplings = {}
+def named(capacitors, names: dict[str, str], source: Path) -> list[tuple[str, str, float]]:
+    found = []
     for first, second, farads in capacitors:
         ends = []
         for name in (first, second):
@@ -190,7 +191,14 @@ def rename(capacitors, names: dict[str, str], source: Path) -> Couplings:
                 ends.append(names[name])
             else:
                 raise KpexError(f"{source}: net {name} is not in LVS's cross-reference")
-        add(couplings, *ends, farads)
+        found.append((*ends, farads))
+    return found
+
+
+def collect(capacitors) -> Couplings:
+    couplings: Couplings = {}
+    for first, second, farads in capacitors:
+        add(couplings, first, second, farads)
     return couplings
 
 
@@ -203,15 +211,12 @@ def read(work: Path, cell: str) -> Couplings:
     # klayout-pex writes the substrate into the SPICE netlist under the net it
     # finds on the substrate taps. The CSV keeps VSUBS, so we map that to VSS
     # and require both files to agree pair by pair, then keep the SPICE digits.
-    couplings = rename(read_capacitors(netlist), names, netlist)
-    rows = read_table(table)
-    summary = rename(rows, names, table)
-    rows_per_pair: dict[tuple[str, str], int] = {}
-    for first, second, _ in rows:
-        key = pair(*(SUBSTRATE_NET if name == SUBSTRATE else names[name] for name in (first, second)))
-        rows_per_pair[key] = rows_per_pair.get(key, 0) + 1
+    couplings = collect(named(read_capacitors(netlist), names, netlist))
+    rows = named(read_table(table), names, table)
+    summary = collect(rows)
+    rows_per_pair = Counter(pair(first, second) for first, second, _ in rows)
     for key in set(couplings) | set(summary):
-        step = CSV_STEP * rows_per_pair.get(key, 1) + 1e-21
+        step = CSV_STEP * max(rows_per_pair[key], 1) + 1e-21
         if abs(couplings.get(key, 0.0) - summary.get(key, 0.0)) > step:
             raise KpexError(f"{cell}: {key[0]}-{key[1]} is {couplings.get(key, 0.0):.4g} F in "
                             f"{netlist.name} and {summary.get(key, 0.0):.4g} F in {table.name}")

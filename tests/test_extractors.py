@@ -73,8 +73,8 @@ def test_difference_at_half_limit():
     inside = couplings.difference(JUST_INSIDE, "X", "X_N", "M", 0.01)
     past = couplings.difference(JUST_PAST, "X", "X_N", "M", 0.01)
     assert inside.half_limit == pytest.approx(5.025 * AF)
-    assert not inside.counts
-    assert past.counts
+    assert not inside.past_half_limit
+    assert past.past_half_limit
 
 
 @pytest.mark.parametrize("first, second", [(JUST_INSIDE, OPPOSITE), (OPPOSITE, JUST_INSIDE)])

@@ -85,6 +85,29 @@ Two faults check the geometry half on the buffer. A Metal1 jog of 0.16 by
 just past the area limit and fails ``rails_buf_layers``, and one extra contact
 on NY fails ``rails_buf_cuts``. Both pass LVS.
 
+Second extractor
+~~~~~~~~~~~~~~~~
+
+klayout-pex, with its 2.5D engine, extracts the buffer and the AND again as a
+second opinion. It needs Python 3.12, so ``make setup`` installs it in an
+environment of its own (``build/kpex-venv``, about a minute). Its substrate is
+mapped to VSS and its n-well to VPC, as Magic does, and
+``tests/test_extractors.py`` requires the two extractors to agree on the sense
+of every difference between the nets of a named pair wherever both exceed half
+the limit. They agree on every such line. klayout-pex gives 0.56 to 0.65 times
+Magic's value on most large couplings, and about the same on couplings to VPC.
+The AND's EVAL riser shows in both.
+
+==============================  ===============  ===============
+Coupling (aF)                   Magic            klayout-pex
+==============================  ===============  ===============
+AND, EVAL to Y / Y_N            586.4 / 40.2     332.4 / 40.2
+AND, DISCHG to Y / Y_N          625.1 / 666.9    358.3 / 383.6
+AND, VPC to A / A_N             4.5 / 122.7      4.9 / 122.5
+==============================  ===============  ===============
+
+These figures come from one run of the test on the cells as committed.
+
 Known limits, each kept as a test case:
 
 - The kit's KLayout LVS matches ports by name, so a netlist with A and A_N

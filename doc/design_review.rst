@@ -104,7 +104,7 @@ worked through on the parts that exist.
      - One evaluation branch with one more contact than its twin (N1 against N2 in the XOR) passes both balance checks, since the deck compares only named pairs and the netlist holds no contacts.
      - serious
      - The deck also compares the internal pairs that the symmetry check matches.
-     - The XOR's twin branch nodes are named N1 and N1_N in ``cells/cssal_xor2_1.sch``, so the deck will pair them by name. The deck is not built yet. The rule is in ``doc/checks.rst``; the rails rows stay pending.
+     - The XOR and the MUX2 name their twin branch nodes (N1 and N1_N, N2 and N2_N), and the deck compares them by name: their cut counts are equal. The fault ``extra_contact_on_ny`` shows the deck catching one extra contact on a named node. Matches that only the symmetry check finds wait for that check.
    * - S2
      - The symmetry check as planned rejects the equal-depth AND: five devices touch the rising nodes for AB = 11 and four for AB = 01.
      - serious
@@ -146,27 +146,27 @@ branch-symmetry check on the extracted buffer and AND.
      - Comparing each net with its complement partner misses the AND's Y_N coupling to A (9.78 aF) against A_N (21.02 aF) and fails a harmless NY to X coupling.
      - serious
      - The deck sums the rising and falling sets' totals and their coupling to every moving line, vector by vector.
-     - Not built yet (rail-balance deck).
+     - ``obrail/capacitance.py`` does so, and ``tests/test_capacitance.py`` catches the A against A_N case (9.78 aF at AB=10 against 21.02 aF at AB=00). The NY to X coupling is not harmless under the set rule, because NY rises with Y at AB=11; that case stays in the tests as a listed miss. On the extracted AND the deck measures 14.55%.
    * - C3
      - Requiring Magic and klayout-pex to agree on the sense of every mismatch fails balanced pairs.
      - serious
      - Map substrate to VSS and n-well to VPC, and compare the sense only where both exceed half the limit.
-     - Not built yet (rail-balance deck).
+     - ``tests/test_extractors.py`` runs klayout-pex (2.5D engine, in its own Python 3.12 environment) on ``cssal_buf_1`` and ``cssal_and2_1``, maps its substrate to VSS and its n-well to VPC, and compares the sense of every pair difference where both extractors exceed half the limit. All agree; klayout-pex gives 0.56 to 0.65 times Magic's value on most large couplings (``doc/checks.rst``).
    * - C4
      - A 1% limit on wiring alone misses 0.02 um2 of extra drain diffusion.
      - serious
      - Totals include junction capacitance from the device parameters. The Activ floor is 0.005 um2.
-     - Not built yet (rail-balance deck).
+     - Both are in the deck. ``tests/test_capacitance.py`` catches 0.01 um2 of extra drain on a small network (1.19%); on the drawn cells, whose sets hold 3.3 to 6.7 fF, the same 10 aF stays under 1%, and only the Activ area rule of a named pair catches it.
    * - C5
      - A 1% jog on the buffer's Y leaves 0.44% the other way, because Y_N is already larger.
      - minor
      - The jog goes on the rail that the clean report shows larger.
-     - Not built yet (rail-balance deck and its fault).
+     - The fault ``jog_on_y_n`` puts 0.0256 um2 of Metal1 on Y_N, the rail with the larger wiring, just past the 2% area limit, and fails ``rails_buf_layers`` in ``signoff run``.
    * - C6
      - A fault copy still reads the clean extraction, and Magic lowercases internal nets.
      - minor
      - The deck reads ``$SIGNOFF_NETLIST`` and matches names without regard to case.
-     - Not built yet (rail-balance deck).
+     - Both are in the deck; ``tests/test_capacitance.py`` passes a lower-cased netlist and fails one without N4.
    * - C7
      - The XOR network as first listed gave XNOR on Y.
      - minor

@@ -19,9 +19,12 @@ The library holds the four central cells, drawn on the template of
 Each cell has an xschem schematic in `cells/` (the only netlist source), a
 `klayout.db` layout generator in `layout/`, a LEF abstract in `lef/`, static-mode
 Liberty at tt and ss in `lib/` and a Verilog model in `verilog/`, whose delays
-come from the Liberty file (`doc/liberty.rst`). The rail-balance deck, the
-branch-symmetry check, the energy-balance bench and the routed block are not
-built yet; they are on the open list, `signoff/pending`.
+come from the Liberty file (`doc/liberty.rst`). OpenROAD routes a block of
+every row cell (`doc/block.rst`). The rail-balance deck (`python3 -m
+obrail.rails CELL`) and the branch-symmetry check (`python3 -m obrail.symmetry
+CELL`) run on every cell inside `signoff run` (`doc/checks.rst`). The
+energy-balance bench is not built yet, and every figure not met stands on the
+open list, `signoff/pending`.
 
 ## Use
 

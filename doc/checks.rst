@@ -135,12 +135,47 @@ deck compares them now. Other matches wait for the symmetry check.
 Branch-symmetry check
 ---------------------
 
-The evaluation graph must count device terminals on the rising side, not
-devices. An off device joins the graph as separate terminals, each labelled
-with its type, W and L, and only the terminals on nodes joined to the rising
-rail are kept. Counting devices rejects the equal-depth AND that the plan
-itself chose. On the extracted ``cssal_and2_1``, with AB = 11 the rising nodes
-are NY and N3 and five network devices touch them; with AB = 01 the rising
-nodes are NY_N and N3 and only four devices touch them, because the dummy then
-has both ends on rising nodes. Both cases have six terminals on rising nodes.
-The same rule serves the MUX2 search.
+``python3 -m obrail.symmetry CELL`` reads the netlist that the kit's KLayout
+LVS extracts from the layout, with every net renamed to its schematic name
+through the LVS cross-reference, so a device drawn wider than its schematic
+twin is seen with its drawn W and L. The netlist with parasitics of the run
+(``$SIGNOFF_NETLIST``) must hold the same devices, size for size, or the check
+stops.
+
+For each legal input vector the check builds the evaluation graph in
+networkx: the conducting path from the falling rail to X, and every device
+terminal on a node joined to the rising rail. An off device enters as separate
+terminals, each labelled with its type, W and L, and only those on rising
+nodes are kept. Counting devices instead would reject the equal-depth AND
+that the plan itself chose: on the extracted ``cssal_and2_1``, with AB = 11
+the rising nodes are NY and N3 and five network devices touch them, and with
+AB = 01 the rising nodes are NY_N and N3 and only four devices touch them,
+because the dummy then has both ends on rising nodes. Both cases have six
+terminals, and a test holds this count. All graphs of a cell must be
+isomorphic with the roles of the rails and X, the on and off states, type, W
+and L matched, and each input rail must drive the same gates as its
+complement. The output stage must map onto itself with Y and Y_N exchanged.
+
+The node matches that the isomorphisms find are written to the report. A pair
+of nets that every isomorphism maps one to one must be named X and X_N in the
+schematic, or it counts as unmatched. Matches that are not one to one are
+listed as classes for the vector-by-vector comparison of the deck. The bench
+prints ``unmatched``, the number of vectors, rails and pairs that miss, and
+the report in ``build/symmetry/`` names the vector, the device or terminal
+and its W and L.
+
+================  =========  ====================  ==========================
+Cell              unmatched  pairs, one to one     classes
+================  =========  ====================  ==========================
+``cssal_buf_1``   0          NY / NY_N             none
+``cssal_and2_1``  0          NY / NY_N             N1 N3 N4
+``cssal_xor2_1``  0          N1 / N1_N, NY / NY_N  none
+``cssal_mux2_1``  0          NY / NY_N             N1 N1_N N2 N2_N
+================  =========  ====================  ==========================
+
+These come from the ``symmetry_*`` benches of ``signoff run`` on the cells as
+committed. The AND's class is the one that the review of the checks found
+(N1 matched with N3 and with N4). The fault ``dummy_widened`` draws the AND's
+dummy MN14 0.65 um wide in the schematic and the layout alike. It passes DRC
+and LVS, and the check finds two vectors whose rising sides no longer match,
+so ``symmetry_and2`` fails.

@@ -23,7 +23,7 @@ First review
      - The first balanced AND reached X through one device for B=0 and two for A=B=1, and its dummy was never on, so the check could not see it widened.
      - serious
      - Equal-depth AND with an EVAL-gated device in series with NY-B_N; the evaluation graph keeps every device on the rising side.
-     - ``cssal_and2_1`` is drawn with the equal-depth network (MN11) and passes LVS against it. The symmetry check and its faults are not built yet.
+     - ``cssal_and2_1`` is drawn with the equal-depth network (MN11) and passes LVS against it, and the symmetry check passes on all four cells. The fault ``dummy_widened`` widens the dummy in schematic and layout and fails ``symmetry_and2``; ``tests/test_symmetry.py`` widens a branch device on either side of the XOR and fails both.
    * - R2
      - The RC hand check compared a whole cycle of two ramps with the one-ramp formula, so a correct bench failed by a factor of 1.9.
      - serious
@@ -109,7 +109,7 @@ worked through on the parts that exist.
      - The symmetry check as planned rejects the equal-depth AND: five devices touch the rising nodes for AB = 11 and four for AB = 01.
      - serious
      - Count terminals on rising nodes, with off devices split into labelled terminals.
-     - Held: counted on the extracted ``cssal_and2_1`` (5 against 4 devices, 6 terminals each). Not built yet; the rule is in ``doc/checks.rst`` and ``symmetry_and2`` stays pending.
+     - Held: counted on the extracted ``cssal_and2_1`` (5 against 4 devices, 6 terminals each). ``obrail/symmetry.py`` counts terminals, ``tests/test_symmetry.py`` holds the count on the layout netlist of the kit's LVS, and ``symmetry_and2`` passes in ``signoff run``.
    * - S3
      - A disabled enable driver cannot float, because its n-well follows VPC and the drain junction of MP2 clamps Y when VPC falls.
      - serious
@@ -141,7 +141,7 @@ branch-symmetry check on the extracted buffer and AND.
      - In the AND, N1 is matched with N3 between one pair of vectors and with itself between another, so a rule that every matched pair be named fails a correct cell. The same holds for the MUX2.
      - serious
      - Names are required only for pairs that every symmetry maps one to one. Other matches are listed as classes for the vector-by-vector comparison.
-     - Not built yet (branch-symmetry check). The MUX2 names its mirror twins N1/N1_N and N2/N2_N so that the deck can compare their geometry.
+     - ``obrail/symmetry.py`` requires names only for pairs that every isomorphism maps one to one and lists the rest as classes. The extracted AND passes with the class N1 N3 N4, and the MUX2 with N1 N1_N N2 N2_N (``doc/checks.rst``).
    * - C2
      - Comparing each net with its complement partner misses the AND's Y_N coupling to A (9.78 aF) against A_N (21.02 aF) and fails a harmless NY to X coupling.
      - serious

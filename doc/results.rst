@@ -1,0 +1,123 @@
+Energy study
+============
+
+The study asks how much the power-clock energy of a cell depends on its data.
+For every input transition we take the energy drawn from the power clock in
+one cycle, and ``obrail/merit.py`` reduces the set to two figures: NED, which
+is (Emax - Emin)/Emax, and NSD, which is sigma/mean with the population sigma.
+A cell whose energy does not depend on the data has both near zero.
+
+The energies of our own cells and of the kit's comparison cells are not
+measured yet, because the energy-balance bench is not built. Until then this
+page holds the one set of figures we can check, Table 1 of "Charge-sharing
+symmetric adiabatic logic in countermeasure against power analysis attacks at
+cell level" (Microelectronics Journal, 2013).
+
+Table 1 of the article
+----------------------
+
+The table gives Emin, Emax, mean, sigma, NED and NSD of an AND, an XOR and a
+GF(2^4) cellular multiplier in SAL, SyAL, CSSAL (the article's "Proposed"
+column) and TDPL, each at 1.25, 12.5 and 125 MHz. It is copied into
+``tests/fixtures/paper_table1.csv``, and ``tests/test_merit.py`` recomputes
+every NED from its Emin and Emax with ``obrail.merit.ned``.
+
+The energies are printed to 0.01 fJ and the NED figures look truncated, not
+rounded. The CSSAL AND at 1.25 MHz has 19.79 and 20.07 fJ, which give 1.3951%
+(printed 1.39), and the TDPL AND at 1.25 MHz has 128.08 and 134.82 fJ, which
+give 4.9993% (printed 4.99, where rounding would give 5.00). Both cases must
+come out exactly when truncated. Every other row is held to its printed NED
+within the change that rounding its two energies can make, plus 0.01 points
+for the truncation:
+
+    tolerance (points) = 100 (0.005 / Emax) (1 + Emin / Emax) + 0.01
+
+For example, the CSSAL AND at 1.25 MHz is allowed 0.059 points and the TDPL
+multiplier at 1.25 MHz 0.010 points.
+
+==================  =====  =====  =======  ==========  =========  =======
+Group               Style  MHz    Printed  Recomputed  Tolerance  Within
+==================  =====  =====  =======  ==========  =========  =======
+NAND/AND            SAL    1.25   56.99    56.884      0.069      no
+NAND/AND            SAL    12.5   38.51    38.544      0.077      yes
+NAND/AND            SAL    125    30.17    30.165      0.049      yes
+NAND/AND            SyAL   1.25   55.18    55.164      0.046      yes
+NAND/AND            SyAL   12.5   50.46    96.287      0.036      no
+NAND/AND            SyAL   125    44.08    44.091      0.042      yes
+NAND/AND            CSSAL  1.25   1.39     1.395       0.059      yes
+NAND/AND            CSSAL  12.5   1.15     1.152       0.056      yes
+NAND/AND            CSSAL  125    22.45    22.450      0.051      yes
+NAND/AND            TDPL   1.25   4.99     4.999       0.017      yes
+NAND/AND            TDPL   12.5   2.11     2.106       0.018      yes
+NAND/AND            TDPL   125    4.41     4.406       0.018      yes
+XNOR/XOR            SAL    1.25   33.78    33.744      0.112      yes
+XNOR/XOR            SAL    12.5   26.78    26.759      0.081      yes
+XNOR/XOR            SAL    125    28.43    28.416      0.039      yes
+XNOR/XOR            SyAL   1.25   58.39    58.405      0.065      yes
+XNOR/XOR            SyAL   12.5   48.98    48.983      0.067      yes
+XNOR/XOR            SyAL   125    35.33    35.554      0.051      no
+XNOR/XOR            CSSAL  1.25   1.38     1.444       0.059      no
+XNOR/XOR            CSSAL  12.5   0.92     0.918       0.056      yes
+XNOR/XOR            CSSAL  125    16.09    16.079      0.056      yes
+XNOR/XOR            TDPL   1.25   0.65     0.647       0.017      yes
+XNOR/XOR            TDPL   12.5   0.69     0.687       0.018      yes
+XNOR/XOR            TDPL   125    0.29     0.286       0.018      yes
+GF(2^4) multiplier  SAL    1.25   36.78    36.778      0.012      yes
+GF(2^4) multiplier  SAL    12.5   50.63    50.631      0.011      yes
+GF(2^4) multiplier  SAL    125    none                             no data
+GF(2^4) multiplier  SyAL   1.25   31.02    31.020      0.012      yes
+GF(2^4) multiplier  SyAL   12.5   25.49    25.490      0.012      yes
+GF(2^4) multiplier  SyAL   125    18.34    18.337      0.011      yes
+GF(2^4) multiplier  CSSAL  1.25   21.35    21.348      0.013      yes
+GF(2^4) multiplier  CSSAL  12.5   11.54    11.536      0.013      yes
+GF(2^4) multiplier  CSSAL  125    23.97    23.967      0.011      yes
+GF(2^4) multiplier  TDPL   1.25   1.95     1.950       0.010      yes
+GF(2^4) multiplier  TDPL   12.5   3.76     3.757       0.010      yes
+GF(2^4) multiplier  TDPL   125    3.89     3.887       0.010      yes
+==================  =====  =====  =======  ==========  =========  =======
+
+The article has no SAL multiplier at 125 MHz, because SAL did not work there
+in its simulation, so the fixture leaves that record empty.
+
+Rows that do not recompute
+~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Four NED figures do not follow from the Emin and Emax printed beside them. In
+each case the table's energies and its NED disagree, and we cannot tell from
+the text which of them is wrong.
+
+- NAND/AND, SAL, 1.25 MHz: 5.23 and 12.13 fJ give 56.88%, printed 56.99%.
+- NAND/AND, SyAL, 12.5 MHz: 0.73 and 19.66 fJ give 96.29%, printed 50.46%.
+  The printed figure needs an Emin near 9.74 fJ, and 0.73 fJ is far below the
+  Emin of every other AND.
+- XNOR/XOR, SyAL, 125 MHz: 12.96 and 20.11 fJ give 35.55%, printed 35.33%.
+- XNOR/XOR, CSSAL, 1.25 MHz: 19.80 and 20.09 fJ give 1.44%, printed 1.38%.
+
+The article does not give the 16 energies of a row, so the full NSD cannot be
+recomputed. The tests instead hold the printed NSD against sigma/mean of the
+printed sigma and mean, with the same tolerance (sigma in place of Emin, the
+mean in place of Emax). Six rows miss:
+
+- NAND/AND, SAL, 1.25 MHz: 1.55 over 6.36 fJ gives 24.37%, printed 24.23%.
+- NAND/AND, CSSAL, 1.25 MHz: 0.08 over 19.92 fJ gives 0.40%, printed 0.44%.
+  A sigma printed to 0.01 fJ leaves this row only 0.035 points.
+- XNOR/XOR, SyAL, 125 MHz: 2.49 over 9.58 fJ gives 25.99%, printed 18.37%.
+  The mean of 9.58 fJ lies below the row's Emin of 12.96 fJ and repeats the
+  mean of the 1.25 MHz column, so the table's mean does not agree with its
+  Emin and Emax.
+- GF(2^4) multiplier, SAL, 12.5 MHz: 85.42 over 506.78 fJ gives 16.86%,
+  printed 18.83%.
+- GF(2^4) multiplier, CSSAL, 12.5 MHz: 11.15 over 333.86 fJ gives 3.34%,
+  printed 3.32%.
+- GF(2^4) multiplier, CSSAL, 125 MHz: 43.73 over 715.62 fJ gives 6.11%,
+  printed 7.10%.
+
+Note that the TDPL AND at 12.5 MHz recomputes in both figures, yet its mean
+(124.39 fJ) equals its Emax while its Emin is 2.62 fJ lower, which 16 energies
+cannot give. The tests do not check this.
+
+Each miss is a pytest xfail with its figures as the reason, and one test
+compares the list of rows that miss with the list written in the test, so a
+change to the fixture or to ``obrail/merit.py`` that moves a row shows up.
+The fault ``tests/faults/ned_swapped.patch`` exchanges Emin and Emax in
+``ned``, and ``tests/test_merit.py`` then fails.

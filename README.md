@@ -41,6 +41,16 @@ Verilog models, and then runs `signoff run signoff/obrail.toml`. `make netlists`
 views. The characterisation runs `JOBS` ngspice sessions at once (default: the
 number of cores).
 
+## Study
+
+`doc/results.rst` is the study page. For now it recomputes every NED of
+Table 1 of "Charge-sharing symmetric adiabatic logic in countermeasure against
+power analysis attacks at cell level" (Microelectronics Journal, 2013), copied
+into `tests/fixtures/paper_table1.csv`, with `obrail.merit`, within what the
+table's rounding allows; the rows that do not recompute are listed there. The
+energy, NED and NSD of our own cells and of the kit's comparison cells wait for
+the energy-balance bench.
+
 ## Tools
 
 The project needs these tools on the machine: xschem, ngspice, Magic, Netgen,

@@ -128,6 +128,55 @@ def run_lvs(gds: Path, netlist: Path, cell: str, work: Path) -> Path:
     return lvsdb
 
 
+@dataclass
+class LvsNames:
+    """A read LVS database with the schematic names of its layout nets and devices."""
+    lvs: object
+    circuit: str
+    nets: dict[str, str]
+    devices: dict[str, str]
+
+
+def lvs_names(lvsdb: Path, cell: str | None = None) -> LvsNames:
+    """Read an lvsdb whose circuit (cell, or its only one) matched, and name its nets."""
+    import klayout.db as db
+
+    lvsdb = Path(lvsdb)
+    if not lvsdb.is_file():
+        raise GeometryError(f"{lvsdb}: LVS database not found")
+    lvs = db.LayoutVsSchematic()
+    try:
+        lvs.read(str(lvsdb))
+    except RuntimeError as error:
+        raise GeometryError(f"{lvsdb}: cannot read the LVS database: {error}") from None
+
+    xref = lvs.xref()
+    pairs = [item for item in (xref.each_circuit_pair() if xref else []) if item.first() is not None]
+    if cell is None:
+        if len(pairs) != 1:
+            raise GeometryError(f"{lvsdb}: {len(pairs)} circuits, expected one")
+        pair = pairs[0]
+    else:
+        pair = next((item for item in pairs if item.first().name.lower() == cell.lower()), None)
+        if pair is None:
+            raise GeometryError(f"{lvsdb}: no circuit {cell}")
+    if str(pair.status()) not in ("Match", "MatchWithWarning"):
+        raise GeometryError(f"{lvsdb}: layout and schematic of {pair.first().name} do not match ({pair.status()})")
+
+    nets = {}
+    for net_pair in xref.each_net_pair(pair):
+        layout, schematic = net_pair.first(), net_pair.second()
+        if layout is None or schematic is None:
+            raise GeometryError(f"{lvsdb}: a net of {pair.first().name} has no partner")
+        nets[layout.expanded_name()] = schematic.name.upper()
+    devices = {}
+    for device_pair in xref.each_device_pair(pair):
+        layout, schematic = device_pair.first(), device_pair.second()
+        if layout is not None and schematic is not None:
+            devices[layout.expanded_name()] = schematic.expanded_name()
+    return LvsNames(lvs=lvs, circuit=pair.first().name, nets=nets, devices=devices)
+
+
 def measure(gds, netlist, cell: str, work) -> dict[str, NetGeometry]:
     """Geometry of every net of cell, keyed by upper-case schematic name."""
     gds, netlist, work = Path(gds), Path(netlist), Path(work)

@@ -10,6 +10,7 @@ from pathlib import Path
 
 import klayout.db as kdb
 
+from obrail import geometry
 from obrail.couplings import Couplings, CouplingError, add, pair, spice_number
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -140,24 +141,11 @@ def unescape(name: str) -> str:
 
 def schematic_names(lvsdb: Path) -> dict[str, str]:
     """Layout net names to schematic net names, from LVS's cross-reference."""
-    if not Path(lvsdb).is_file():
-        raise KpexError(f"missing LVS database {lvsdb}")
-    lvs = kdb.LayoutVsSchematic()
     try:
-        lvs.read(str(lvsdb))
-    except RuntimeError as error:
-        raise KpexError(f"cannot read the LVS database {lvsdb}: {error}") from error
-
-    xref = lvs.xref()
-    circuits = list(xref.each_circuit_pair()) if xref else []
-    if len(circuits) != 1 or circuits[0].status() != kdb.NetlistCrossReference.Match:
-        raise KpexError(f"{lvsdb}: layout and schematic do not match")
-
-    names = {}
-    for net_pair in xref.each_net_pair(circuits[0]):
-        layout, schematic = net_pair.first(), net_pair.second()
-        if layout is not None and schematic is not None:
-            names[layout.expanded_name()] = schematic.name.upper()
+        read = geometry.lvs_names(lvsdb)
+    except geometry.GeometryError as error:
+        raise KpexError(str(error)) from None
+    lvs, names = read.lvs, dict(read.nets)
 
     # the n-well carries VPC, as in Magic's extraction
     wells = lvs.layer_by_name(WELL_LAYER)

@@ -51,39 +51,14 @@ class Result:
 
 def layout_devices(lvsdb: Path, cell: str) -> list[networks.Device]:
     """The devices of cell in the lvsdb's layout netlist, on schematic net names."""
-    import klayout.db as db
-
-    lvsdb = Path(lvsdb)
-    if not lvsdb.is_file():
-        raise SymmetryError(f"{lvsdb}: LVS database not found")
-    lvs = db.LayoutVsSchematic()
     try:
-        lvs.read(str(lvsdb))
-    except RuntimeError as error:
-        raise SymmetryError(f"{lvsdb}: cannot read the LVS database: {error}") from None
-
-    xref = lvs.xref()
-    pair = next((item for item in xref.each_circuit_pair()
-                 if item.first() is not None and item.first().name.lower() == cell.lower()), None)
-    if pair is None:
-        raise SymmetryError(f"{lvsdb}: no circuit {cell}")
-    if str(pair.status()) not in ("Match", "MatchWithWarning"):
-        raise SymmetryError(f"{lvsdb}: layout and schematic of {cell} do not match ({pair.status()})")
-
-    names = {}
-    for net_pair in xref.each_net_pair(pair):
-        layout, schematic = net_pair.first(), net_pair.second()
-        if layout is None or schematic is None:
-            raise SymmetryError(f"{lvsdb}: a net of {cell} has no partner")
-        names[layout.expanded_name()] = schematic.name.upper()
-    device_names = {}
-    for device_pair in xref.each_device_pair(pair):
-        layout, schematic = device_pair.first(), device_pair.second()
-        if layout is not None and schematic is not None:
-            device_names[layout.expanded_name()] = schematic.expanded_name()
+        read = geometry.lvs_names(lvsdb, cell)
+    except geometry.GeometryError as error:
+        raise SymmetryError(str(error)) from None
+    names, device_names = read.nets, read.devices
 
     # the devices of the layout netlist itself; the xref's circuit objects do not keep them
-    circuit = lvs.netlist().circuit_by_name(pair.first().name)
+    circuit = read.lvs.netlist().circuit_by_name(read.circuit)
     devices = []
     for device in circuit.each_device():
         model = device.device_class().name.lower()

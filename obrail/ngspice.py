@@ -46,7 +46,7 @@ def model_library(corner: str) -> str:
 
 def deck(circuit: str, probes: Sequence[str], stop: float, max_step: float, *,
          includes: Sequence[Path] = (), corner: str = "tt", temperature: float = 25.0,
-         max_points: int, title: str = "obrail bench") -> str:
+         max_points: int, title: str = "obrail bench", control: Sequence[str] = ()) -> str:
     lines = [f"* {title}", model_library(corner)]
     lines += [f".include {Path(path).resolve()}" for path in includes]
     lines += [f".temp {temperature:g}", "", circuit.rstrip(), ""]
@@ -60,6 +60,7 @@ def deck(circuit: str, probes: Sequence[str], stop: float, max_step: float, *,
         "set wr_vecnames",
         f"stop after {max_points}",
         f"tran {max_step:.9g} {stop:.9g} 0 {max_step:.9g}",
+        *control,
         f"wrdata {VECTORS} {' '.join(probes)}",
         "quit",
         ".endc",

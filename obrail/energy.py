@@ -1,0 +1,384 @@
+"""Energy-balance bench: the power-clock energy of every input transition of a CSSAL cell."""
+
+import argparse
+import os
+import re
+import sys
+import time
+from collections.abc import Mapping, Sequence
+from concurrent.futures import ThreadPoolExecutor
+from dataclasses import dataclass, field
+from pathlib import Path
+
+import numpy as np
+
+from obrail import function, merit, ngspice, phases
+
+ROOT = Path(__file__).resolve().parent.parent
+
+# power-clock rates by the tag used in figure names
+RATES = {"1p25": 1.25e6, "12p5": 12.5e6, "125": 125e6}
+STEPS_PER_PERIOD = 2000
+CONTROL_LINES = ("EVAL", "CX", "DISCHG")
+GROUPS = ("vpc", "control", "input")
+
+# ngspice's own integrals, checked against the trapezoid sum
+MEASURED = ("vpc", "total")
+MEASURE = re.compile(r"^\s*(e_(?:vpc|total)_\d+)\s*=\s*(\S+)", re.MULTILINE)
+
+
+@dataclass(frozen=True)
+class Corner:
+    name: str = function.CORNER
+    process: str = function.CORNER
+    vdd: float = function.VDD
+    temperature: float = function.TEMPERATURE
+
+
+@dataclass
+class Integrals:
+    """Energy of each cycle by group, from our trapezoid sum and from ngspice."""
+    time: np.ndarray
+    signals: dict[str, np.ndarray]
+    energies: dict[str, np.ndarray]
+    spice: dict[str, np.ndarray]
+
+
+def integral_error(energies: Mapping[str, np.ndarray], spice: Mapping[str, np.ndarray]) -> float:
+    """Largest difference of the two integrals, as a share of ngspice's, over every measured cycle."""
+    ours = {"vpc": energies["vpc"], "total": sum(energies.values())}
+    return max(float(np.max(np.abs(ours[name] - spice[name]) / np.abs(spice[name]))) for name in MEASURED)
+
+
+@dataclass
+class RateRun:
+    rate: str
+    period: float
+    max_step: float
+    names: list[str]
+    energies: dict[str, np.ndarray]
+    integ_error: float
+    highs: np.ndarray
+    seconds: float
+    folder: Path
+
+    @property
+    def total(self) -> np.ndarray:
+        return sum(self.energies[group] for group in GROUPS)
+
+    def ned(self) -> float:
+        return 100 * merit.ned(self.energies["vpc"])
+
+    def nsd(self) -> float:
+        return 100 * merit.nsd(self.energies["vpc"])
+
+    def ned_total(self) -> float:
+        return 100 * merit.ned(self.total)
+
+    def extremes(self) -> tuple[str, str]:
+        """Best and worst transition of the power clock."""
+        return merit.extremes(dict(zip(self.names, self.energies["vpc"])))
+
+
+@dataclass
+class Result:
+    cell: str
+    netlist: Path
+    corner: Corner
+    runs: dict[str, RateRun]
+    half_step: dict[str, RateRun] = field(default_factory=dict)
+    seconds: float = 0.0
+
+    def figures(self) -> dict[str, float]:
+        figures = {}
+        for rate, run in self.runs.items():
+            figures[f"ned_{rate}mhz_pct"] = run.ned()
+            figures[f"nsd_{rate}mhz_pct"] = run.nsd()
+            figures[f"ned_total_{rate}mhz_pct"] = run.ned_total()
+        figures["integ_error_pct"] = max(run.integ_error for run in self.runs.values())
+        if self.half_step:
+            figures["step_shift_pp"] = step_shift(self.runs, self.half_step)
+        figures["swing_min_pct"] = min(100 * run.highs.min() / self.corner.vdd for run in self.runs.values())
+        return figures
+
+
+def corner_from_environment() -> Corner:
+    environment = os.environ
+    name = environment.get("SIGNOFF_CORNER") or function.CORNER
+    return Corner(name=name,
+                  process=environment.get("SIGNOFF_PROCESS") or name,
+                  vdd=float(environment.get("SIGNOFF_VDD") or function.VDD),
+                  temperature=float(environment.get("SIGNOFF_TEMP") or function.TEMPERATURE))
+
+
+def sequence(cell: str) -> list[tuple[int, ...]]:
+    return phases.transitions(function.input_vectors(cell))
+
+
+def transition_name(previous: Sequence[int], vector: Sequence[int]) -> str:
+    return "".join(map(str, previous)) + " -> " + "".join(map(str, vector))
+
+
+def line_groups(cell: str) -> dict[str, list[str]]:
+    inputs, _ = function.CELLS[cell]
+    return {"vpc": ["VPC"], "control": list(CONTROL_LINES), "input": phases.rails(inputs)}
+
+
+# integration
+
+def cycle_energies(time: np.ndarray, power: np.ndarray, period: float, cycles: int) -> np.ndarray:
+    """Trapezoid sum of power over each cycle, with the cycle edges interpolated."""
+    edges = np.arange(cycles + 1) * period
+    if time[0] > edges[0] or time[-1] < edges[-1] * (1 - 1e-9):
+        raise ngspice.SimulationError(
+            f"vectors run from {time[0]:.6g} s to {time[-1]:.6g} s, not over {cycles} cycles of {period:.6g} s")
+
+    # Repeated time points are kept, since a step in power between them is real.
+    edges = np.minimum(edges, time[-1])
+    places = np.searchsorted(time, edges)
+    missing = time[np.minimum(places, len(time) - 1)] != edges
+    points = np.insert(time, places[missing], edges[missing])
+    values = np.insert(power, places[missing], np.interp(edges[missing], time, power))
+    running = np.concatenate([[0.0], np.cumsum(0.5 * (values[1:] + values[:-1]) * np.diff(points))])
+    at_edges = running[np.searchsorted(points, edges)]
+    return np.diff(at_edges)
+
+
+def power_lines(groups: Mapping[str, Sequence[str]], period: float, cycles: int) -> list[str]:
+    """Control lines that form the power of each group and ngspice's integral of each cycle."""
+    lines = []
+    for group, nodes in groups.items():
+        terms = " + ".join(f"v({node})*i(v{node})" for node in nodes)
+        lines.append(f"let p_{group} = -({terms})")
+    lines.append("let p_total = " + " + ".join(f"p_{group}" for group in groups))
+
+    for name in MEASURED:
+        for cycle in range(cycles):
+            lines.append(f"meas tran e_{name}_{cycle} integ p_{name} "
+                         f"from={cycle * period:.9g} to={(cycle + 1) * period:.9g}")
+    return lines
+
+
+def read_measures(log: str, cycles: int) -> dict[str, np.ndarray]:
+    found = {}
+    for name, value in MEASURE.findall(log):
+        try:
+            found[name] = float(value)
+        except ValueError:
+            raise ngspice.SimulationError(f"cannot parse the measure {name} = {value!r}") from None
+
+    integrals = {}
+    for name in MEASURED:
+        keys = [f"e_{name}_{cycle}" for cycle in range(cycles)]
+        missing = [key for key in keys if key not in found]
+        if missing:
+            raise ngspice.SimulationError(f"the log holds no measure {', '.join(missing[:4])}")
+        integrals[name] = np.array([found[key] for key in keys])
+    return integrals
+
+
+def evaluate(vectors: Path, log: str, groups: Sequence[str], period: float, cycles: int,
+             probes: Sequence[str] = ()) -> Integrals:
+    names = [f"p_{group}" for group in groups] + list(probes)
+    waves = ngspice.read_vectors(vectors, names, cycles * period)
+    energies = {group: cycle_energies(waves.time, waves[f"p_{group}"], period, cycles) for group in groups}
+    return Integrals(time=waves.time, signals=waves.signals, energies=energies,
+                     spice=read_measures(log, cycles))
+
+
+def integrate(circuit: str, groups: Mapping[str, Sequence[str]], period: float, cycles: int,
+              max_step: float, folder: Path, *, includes: Sequence[Path] = (), corner: str = "tt",
+              temperature: float = 25.0, probes: Sequence[str] = (),
+              title: str = "obrail energy") -> Integrals:
+    """Run one transient and integrate the power that each group of sources delivers, cycle by cycle."""
+    for path in includes:
+        if not Path(path).is_file():
+            raise ngspice.SimulationError(f"{path}: netlist not found")
+
+    stop = cycles * period
+    max_points = 10 * int(stop / max_step) + 1000
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / ngspice.VECTORS).unlink(missing_ok=True)
+
+    names = [f"p_{group}" for group in groups] + list(probes)
+    text = ngspice.deck(circuit, names, stop, max_step, includes=includes, corner=corner,
+                        temperature=temperature, max_points=max_points, title=title,
+                        control=power_lines(groups, period, cycles))
+    log = ngspice.run_deck(text, folder, bound=max_points)
+    return evaluate(folder / ngspice.VECTORS, log, list(groups), period, cycles, probes)
+
+
+# cell bench
+
+def circuit(cell: str, period: float, vdd: float, vectors: Sequence[Sequence[int]]) -> str:
+    inputs, _ = function.CELLS[cell]
+    lines = [
+        phases.sources(period, vdd, inputs, vectors),
+        "VVSS VSS 0 0",
+        f"X{cell} {' '.join(function.ports(cell))} {cell}",
+        f"CY Y VSS {function.LOAD:g}",
+        f"CY_N Y_N VSS {function.LOAD:g}",
+    ]
+    return "\n".join(lines) + "\n"
+
+
+def run_rate(cell: str, netlist: Path, rate: str, corner: Corner, folder: Path,
+             divider: int = 1) -> RateRun:
+    """One run of the whole de Bruijn walk at one rate; divider shortens the step."""
+    _, logic = function.CELLS[cell]
+    walk = sequence(cell)
+    period = 1 / RATES[rate]
+    max_step = period / (STEPS_PER_PERIOD * divider)
+
+    start = time.monotonic()
+    integrals = integrate(circuit(cell, period, corner.vdd, walk), line_groups(cell), period, len(walk),
+                          max_step, folder, includes=[netlist], corner=corner.process,
+                          temperature=corner.temperature, probes=["v(Y)", "v(Y_N)"],
+                          title=f"{cell} energy at {rate} MHz")
+    seconds = time.monotonic() - start
+
+    # cycle 0 only sets up the first vector
+    names, highs = [], []
+    for cycle in range(1, len(walk)):
+        names.append(transition_name(walk[cycle - 1], walk[cycle]))
+        level = function.judge(integrals.time, integrals.signals["v(y)"], integrals.signals["v(y_n)"],
+                               function.hold_window(cycle, period), logic(*walk[cycle]), corner.vdd)
+        highs.append(level.high)
+
+    energies = {group: values[1:] for group, values in integrals.energies.items()}
+    spice = {name: values[1:] for name, values in integrals.spice.items()}
+    return RateRun(rate=rate, period=period, max_step=max_step, names=names, energies=energies,
+                   integ_error=100 * integral_error(energies, spice), highs=np.array(highs),
+                   seconds=seconds, folder=folder)
+
+
+def step_shift(runs: Mapping[str, RateRun], half_step: Mapping[str, RateRun]) -> float:
+    """Largest move of any NED, in percentage points, between a run and its half-step rerun."""
+    shifts = []
+    for rate, rerun in half_step.items():
+        run = runs[rate]
+        shifts += [abs(rerun.ned() - run.ned()), abs(rerun.ned_total() - run.ned_total())]
+    if not shifts:
+        raise ValueError("no half-step rerun to compare")
+    return max(shifts)
+
+
+def bench(cell: str, netlist: Path, corner: Corner, work: Path, *, rates: Sequence[str] = tuple(RATES),
+          half_step: bool = True, jobs: int | None = None) -> Result:
+    if cell not in function.CELLS:
+        raise ValueError(f"unknown cell {cell}, expected one of {', '.join(function.CELLS)}")
+    work = Path(work)
+    copy = function.simulation_netlist(cell, netlist, work)
+
+    # The half-step reruns take twice as long, so they are queued first.
+    plan = [(rate, 2) for rate in rates if half_step] + [(rate, 1) for rate in rates]
+    jobs = max(1, min(len(plan), jobs or os.cpu_count() or 1))
+
+    start = time.monotonic()
+    with ThreadPoolExecutor(max_workers=jobs) as pool:
+        futures = {(rate, divider): pool.submit(run_rate, cell, copy, rate, corner,
+                                                work / f"{rate}mhz_step{divider}", divider)
+                   for rate, divider in plan}
+        finished = {key: future.result() for key, future in futures.items()}
+
+    return Result(cell=cell, netlist=Path(netlist), corner=corner,
+                  runs={rate: finished[(rate, 1)] for rate in rates},
+                  half_step={rate: finished[(rate, 2)] for rate in rates if half_step},
+                  seconds=time.monotonic() - start)
+
+
+# report
+
+def rate_lines(run: RateRun, vdd: float, heading: str) -> list[str]:
+    best, worst = run.extremes()
+    vpc = run.energies["vpc"]
+    lines = [heading, "",
+             f"period {run.period * 1e9:g} ns, maximum step {run.max_step * 1e12:g} ps, "
+             f"run time {run.seconds:.1f} s, folder {run.folder}", "",
+             f"{'transition':<16}{'E VPC (fJ)':>14}{'controls (fJ)':>15}{'inputs (fJ)':>13}"
+             f"{'all (fJ)':>12}{'high (% VDD)':>14}"]
+    for index, name in enumerate(run.names):
+        lines.append(f"{name:<16}{1e15 * vpc[index]:>14.5f}{1e15 * run.energies['control'][index]:>15.5f}"
+                     f"{1e15 * run.energies['input'][index]:>13.5f}{1e15 * run.total[index]:>12.5f}"
+                     f"{100 * run.highs[index] / vdd:>14.3f}")
+
+    total_best, total_worst = merit.extremes(dict(zip(run.names, run.total)))
+    lines += ["",
+              f"VPC: Emin {1e15 * vpc.min():.5f} fJ ({best}), Emax {1e15 * vpc.max():.5f} fJ ({worst}), "
+              f"mean {1e15 * vpc.mean():.5f} fJ",
+              f"VPC: NED {run.ned():.4f}%, NSD {run.nsd():.4f}%",
+              f"all lines: Emin {1e15 * run.total.min():.5f} fJ ({total_best}), "
+              f"Emax {1e15 * run.total.max():.5f} fJ ({total_worst}), NED {run.ned_total():.4f}%",
+              f"controls: {1e15 * run.energies['control'].min():.5f} to "
+              f"{1e15 * run.energies['control'].max():.5f} fJ, "
+              f"inputs: {1e15 * run.energies['input'].min():.5f} to {1e15 * run.energies['input'].max():.5f} fJ",
+              f"ngspice integral against the trapezoid sum: {run.integ_error:.2g}% at most",
+              f"lowest high level in hold: {100 * run.highs.min() / vdd:.3f}% of VDD", ""]
+    return lines
+
+
+def report_lines(result: Result, figures: Mapping[str, float]) -> list[str]:
+    corner = result.corner
+    lines = [f"Energy balance of {result.cell}", f"netlist {result.netlist}",
+             f"corner {corner.name} ({corner.process}, {corner.vdd:g} V, {corner.temperature:g} C), "
+             f"{function.LOAD * 1e15:g} fF on each output rail", ""]
+    for rate, run in result.runs.items():
+        lines += rate_lines(run, corner.vdd, f"{RATES[rate] / 1e6:g} MHz")
+    for rate, run in result.half_step.items():
+        lines += rate_lines(run, corner.vdd, f"{RATES[rate] / 1e6:g} MHz at half the step")
+    lines += [f"all runs of the cell took {result.seconds:.1f} s", "", "Figures", ""]
+    lines += [f"{name} = {value:.6g}" for name, value in figures.items()]
+    return lines
+
+
+def main(argv: Sequence[str] | None = None) -> int:
+    parser = argparse.ArgumentParser(prog="python3 -m obrail.energy",
+                                     description="Run the energy-balance bench on one CSSAL cell.")
+    parser.add_argument("cell", choices=sorted(function.CELLS))
+    parser.add_argument("--netlist", type=Path,
+                        help="default: $SIGNOFF_NETLIST, else build/extracted/CELL.spice")
+    parser.add_argument("--rate", choices=list(RATES), help="run this rate only, with no half-step rerun")
+    parser.add_argument("--ned-limit", type=float, help="fail when the NED of a rate is over this many percent")
+    parser.add_argument("--report", type=Path, help="default: build/energy/CELL_CORNER.txt")
+    parser.add_argument("--jobs", type=int, default=os.cpu_count() or 1)
+    arguments = parser.parse_args(argv)
+
+    cell = arguments.cell
+    corner = corner_from_environment()
+    netlist = arguments.netlist or Path(os.environ.get("SIGNOFF_NETLIST") or
+                                        ROOT / "build" / "extracted" / f"{cell}.spice")
+    report = arguments.report or ROOT / "build" / "energy" / f"{cell}_{corner.name}.txt"
+    work = Path(os.environ["SIGNOFF_DIR"]) / "energy" if os.environ.get("SIGNOFF_DIR") else \
+        report.with_suffix("")
+    rates = [arguments.rate] if arguments.rate else list(RATES)
+
+    # The step is checked at the typical corner alone, where its row binds.
+    half_step = arguments.rate is None and corner.name == "tt"
+
+    try:
+        result = bench(cell, netlist, corner, work, rates=rates, half_step=half_step, jobs=arguments.jobs)
+        figures = result.figures()
+    except (ngspice.SimulationError, ValueError, OSError) as error:
+        print(f"energy-balance bench failed on {cell}: {error}", file=sys.stderr)
+        return 2
+
+    report.parent.mkdir(parents=True, exist_ok=True)
+    report.write_text("\n".join(report_lines(result, figures)) + "\n")
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+    print(f"report in {report}")
+
+    verdict = 0
+    if arguments.ned_limit is not None:
+        for rate, run in result.runs.items():
+            if run.ned() > arguments.ned_limit:
+                _, worst = run.extremes()
+                print(f"NED at {RATES[rate] / 1e6:g} MHz is {run.ned():.4g}%, over the limit of "
+                      f"{arguments.ned_limit:g}%; worst transition {worst}")
+                verdict = 1
+    return verdict
+
+
+if __name__ == "__main__":
+    sys.exit(main())

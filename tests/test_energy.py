@@ -1,0 +1,221 @@
+import itertools
+import math
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from obrail import energy, function, ngspice, phases
+
+ROOT = Path(__file__).resolve().parents[1]
+CASES = ROOT / "tests" / "cases"
+EXTRACTED = ROOT / "build" / "extracted"
+
+VDD = 1.2
+PERIOD = 40e-9
+RESISTANCE = 10e3
+
+
+def ramp_loss(capacitance, rise):
+    """Energy lost in R while C follows a linear ramp of the given length, settling included."""
+    ratio = RESISTANCE * capacitance / rise
+    return ratio * capacitance * VDD ** 2 * (1 - ratio * (1 - math.exp(-1 / ratio)))
+
+
+def rc_circuit(loads, sources):
+    lines = [sources]
+    for index, (node, capacitance) in enumerate(loads.items()):
+        lines += [f"R{index} {node} n{index} {RESISTANCE:g}", f"C{index} n{index} 0 {capacitance:g}"]
+    return "\n".join(lines) + "\n"
+
+
+# integration against hand values
+
+def test_template_ramps_on_rc_loads(tmp_path):
+    # RC = 100 ps against ramps of T/4 = 10 ns, so RC/tau = 0.01 on VPC and EVAL
+    loads = {"VPC": 10e-15, "EVAL": 20e-15, "DISCHG": 10e-15, "A": 5e-15}
+    sources = phases.sources(PERIOD, VDD, ["A"], [(1,), (1,)])
+    groups = {"vpc": ["VPC"], "control": ["EVAL", "CX", "DISCHG"], "input": ["A", "A_N"]}
+    result = energy.integrate(rc_circuit(loads, sources), groups, PERIOD, 2, PERIOD / 2000, tmp_path)
+
+    # DISCHG rises in T/8 and falls in T/16
+    hand = {
+        "vpc": 2 * ramp_loss(10e-15, PERIOD / 4),
+        "control": 2 * ramp_loss(20e-15, PERIOD / 4) + ramp_loss(10e-15, PERIOD / 8)
+        + ramp_loss(10e-15, PERIOD / 16),
+        "input": 2 * ramp_loss(5e-15, PERIOD / 4),
+    }
+    assert hand["vpc"] == pytest.approx(0.02 * 10e-15 * VDD ** 2, rel=0.02)
+    for group, value in hand.items():
+        assert result.energies[group] == pytest.approx([value, value], rel=0.01), group
+    assert result.spice["vpc"] == pytest.approx(result.energies["vpc"], rel=0.05)
+    assert energy.integral_error(result.energies, result.spice) < 0.05
+
+
+def test_step_on_rc_load_costs_cv2(tmp_path):
+    # edges of 1 ps on RC = 100 ps: the rise draws C V^2 and the fall gives back almost nothing
+    edge = 1e-12
+    points = [(0, 0), (PERIOD / 4, 0), (PERIOD / 4 + edge, VDD), (3 * PERIOD / 4, VDD),
+              (3 * PERIOD / 4 + edge, 0), (PERIOD, 0)]
+    circuit = rc_circuit({"VPC": 10e-15}, f"VVPC VPC 0 {phases.pwl(points)}")
+    result = energy.integrate(circuit, {"vpc": ["VPC"]}, PERIOD, 1, PERIOD / 2000, tmp_path)
+    assert result.energies["vpc"][0] == pytest.approx(10e-15 * VDD ** 2, rel=0.01)
+    assert result.spice["vpc"][0] == pytest.approx(10e-15 * VDD ** 2, rel=0.01)
+
+
+def test_cycle_energies_by_hand():
+    # 1 W for the first half of each 1 ns cycle, the cycle edge falling between samples
+    time = np.array([0.0, 0.5e-9, 0.5e-9, 1.25e-9, 1.5e-9, 1.5e-9, 2e-9])
+    power = np.array([1.0, 1.0, 0.0, 0.0, 0.0, 1.0, 1.0])
+    assert energy.cycle_energies(time, power, 1e-9, 2) == pytest.approx([0.5e-9, 0.5e-9])
+
+
+def test_cycle_energies_need_the_whole_walk():
+    time = np.linspace(0, 1.5e-9, 4)
+    with pytest.raises(ngspice.SimulationError, match="not over 2 cycles"):
+        energy.cycle_energies(time, np.ones_like(time), 1e-9, 2)
+
+
+# runs and files that must fail
+
+def test_aborting_run_fails(tmp_path):
+    with pytest.raises(ngspice.SimulationError):
+        energy.integrate((CASES / "energy_abort.cir").read_text(), {"vpc": ["VPC"]}, 1e-9, 2,
+                         1e-9 / 2000, tmp_path)
+
+
+def test_short_vector_file_fails():
+    log = (CASES / "energy_measures.txt").read_text()
+    with pytest.raises(ngspice.SimulationError, match="before the stop time"):
+        energy.evaluate(CASES / "energy_short_vectors.txt", log, ["vpc"], 1e-9, 2)
+
+
+def test_missing_measure_fails():
+    # the log has no e_total_1
+    log = (CASES / "energy_measures.txt").read_text()
+    with pytest.raises(ngspice.SimulationError, match="no measure e_total_1"):
+        energy.evaluate(CASES / "energy_full_vectors.txt", log, ["vpc"], 1e-9, 2)
+
+
+def test_garbled_measure_fails():
+    log = (CASES / "energy_measures.txt").read_text().replace("5.00000e-16 from=  1.00000e-09", "5.0x0e-16")
+    with pytest.raises(ngspice.SimulationError, match="cannot parse the measure e_vpc_1"):
+        energy.evaluate(CASES / "energy_full_vectors.txt", log, ["vpc"], 1e-9, 2)
+
+
+def test_missing_netlist_fails(tmp_path, monkeypatch):
+    monkeypatch.delenv("SIGNOFF_NETLIST", raising=False)
+    missing = tmp_path / "absent.spice"
+    with pytest.raises(ngspice.SimulationError, match="netlist not found"):
+        energy.bench("cssal_buf_1", missing, energy.Corner(), tmp_path, rates=["125"], half_step=False)
+    assert energy.main(["cssal_buf_1", "--netlist", str(missing), "--rate", "125",
+                        "--report", str(tmp_path / "report.txt")]) == 2
+
+
+# transition walk
+
+@pytest.mark.parametrize("cell, count", [("cssal_buf_1", 4), ("cssal_and2_1", 16),
+                                         ("cssal_xor2_1", 16), ("cssal_mux2_1", 64)])
+def test_walk_makes_every_transition_once(cell, count):
+    walk = energy.sequence(cell)
+    vectors = function.input_vectors(cell)
+    pairs = list(zip(walk[:-1], walk[1:]))
+    assert len(pairs) == count
+    assert sorted(pairs) == sorted(itertools.product(vectors, repeat=2))
+
+    # the deck drives one cycle per vector of the walk
+    sources = energy.circuit(cell, PERIOD, VDD, walk)
+    assert f"{len(walk) * PERIOD:.9g} 0)" in sources.replace("\n+ ", " ")
+
+
+# figures
+
+def rate_run(energies, highs=(VDD, VDD), names=("00 -> 01", "01 -> 11"), control=0.0, rate="12p5"):
+    values = np.array(energies, dtype=float)
+    return energy.RateRun(rate=rate, period=1 / energy.RATES[rate], max_step=0.0, names=list(names),
+                          energies={"vpc": values, "control": np.full_like(values, control),
+                                    "input": np.zeros_like(values)},
+                          integ_error=0.0, highs=np.array(highs, dtype=float), seconds=0.0, folder=Path())
+
+
+@pytest.mark.parametrize("least, inside", [(99.001, True), (98.999, False)])
+def test_ned_around_its_limit(least, inside):
+    ned = rate_run([100.0, least]).ned()
+    assert ned == pytest.approx(100 - least)
+    assert (ned <= 1.0) == inside
+
+
+@pytest.mark.parametrize("least, inside", [(99.402, True), (99.401, False)])
+def test_nsd_around_its_limit(least, inside):
+    # for two values sigma / mean = (b - a) / (a + b)
+    nsd = rate_run([100.0, least]).nsd()
+    assert nsd == pytest.approx(100 * (100 - least) / (100 + least))
+    assert (nsd <= 0.3) == inside
+
+
+def test_total_ned_counts_every_line():
+    # VPC alone is flat, the controls are not
+    run = rate_run([10.0, 10.0])
+    run.energies["control"] = np.array([1.0, 0.0])
+    assert run.ned() == 0
+    assert run.ned_total() == pytest.approx(100 / 11)
+
+
+@pytest.mark.parametrize("energies, best, worst", [([1.0, 2.0], "00 -> 01", "01 -> 11"),
+                                                   ([2.0, 1.0], "01 -> 11", "00 -> 01")])
+def test_worst_and_best_transitions(energies, best, worst):
+    run = rate_run(energies)
+    assert run.extremes() == (best, worst)
+    summary = "\n".join(energy.rate_lines(run, VDD, "12.5 MHz"))
+    assert f"({best}), Emax" in summary and f"({worst}), mean" in summary
+
+
+def result_of(runs, half_step=None):
+    return energy.Result(cell="cssal_and2_1", netlist=Path("x.spice"), corner=energy.Corner(),
+                         runs=runs, half_step=half_step or {})
+
+
+def test_figures_by_hand():
+    runs = {"12p5": rate_run([100.0, 99.0], highs=(1.19, 1.17), rate="12p5"),
+            "125": rate_run([100.0, 95.0], highs=(1.15, 1.18), rate="125")}
+    runs["125"].integ_error = 0.02
+    half = {"12p5": rate_run([100.0, 98.95], rate="12p5"), "125": rate_run([100.0, 95.03], rate="125")}
+    figures = result_of(runs, half).figures()
+    assert figures["ned_12p5mhz_pct"] == pytest.approx(1.0)
+    assert figures["ned_125mhz_pct"] == pytest.approx(5.0)
+    assert figures["integ_error_pct"] == pytest.approx(0.02)
+    assert figures["step_shift_pp"] == pytest.approx(0.05)
+    assert figures["swing_min_pct"] == pytest.approx(100 * 1.15 / 1.2)
+
+
+def test_no_step_figure_without_reruns():
+    assert "step_shift_pp" not in result_of({"12p5": rate_run([100.0, 99.0])}).figures()
+
+
+@pytest.mark.parametrize("least, verdict", [(99.001, 0), (98.999, 1)])
+def test_check_mode_names_the_worst_transition(least, verdict, monkeypatch, capsys, tmp_path):
+    def fake_bench(cell, netlist, corner, work, *, rates, half_step, jobs):
+        assert rates == ["12p5"] and not half_step
+        return result_of({"12p5": rate_run([least, 100.0])})
+
+    monkeypatch.setattr(energy, "bench", fake_bench)
+    code = energy.main(["cssal_and2_1", "--netlist", "x.spice", "--rate", "12p5", "--ned-limit", "1.0",
+                        "--report", str(tmp_path / "report.txt")])
+    printed = capsys.readouterr().out
+    assert code == verdict
+    assert "ned_12p5mhz_pct = " in printed
+    assert ("worst transition 01 -> 11" in printed) == bool(verdict)
+
+
+# extracted buffer
+
+def test_extracted_buffer_at_125mhz(tmp_path):
+    netlist = EXTRACTED / "cssal_buf_1.spice"
+    assert netlist.is_file(), f"{netlist} is missing, run the sign-off extract first"
+    copy = function.simulation_netlist("cssal_buf_1", netlist, tmp_path)
+    run = energy.run_rate("cssal_buf_1", copy, "125", energy.Corner(), tmp_path / "run")
+
+    assert run.names == ["0 -> 0", "0 -> 1", "1 -> 1", "1 -> 0"]
+    assert run.integ_error < 5.0
+    assert np.all(run.energies["vpc"] > 0)
+    assert np.all(run.highs > 0.9 * VDD)

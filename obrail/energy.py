@@ -166,6 +166,8 @@ def read_measures(log: str, cycles: int) -> dict[str, np.ndarray]:
             found[name] = float(value)
         except ValueError:
             raise ngspice.SimulationError(f"cannot parse the measure {name} = {value!r}") from None
+        if not np.isfinite(found[name]):
+            raise ngspice.SimulationError(f"the measure {name} is {value}")
 
     integrals = {}
     for name in MEASURED:

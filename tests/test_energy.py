@@ -79,7 +79,8 @@ def test_cycle_energies_need_the_whole_walk():
 # runs and files that must fail
 
 def test_aborting_run_fails(tmp_path):
-    with pytest.raises(ngspice.SimulationError):
+    # ngspice exits 0 here, so only the log tells
+    with pytest.raises(ngspice.SimulationError, match="(?i)ngspice reported: .*timestep too small"):
         energy.integrate((CASES / "energy_abort.cir").read_text(), {"vpc": ["VPC"]}, 1e-9, 2,
                          1e-9 / 2000, tmp_path)
 
@@ -97,9 +98,11 @@ def test_missing_measure_fails():
         energy.evaluate(CASES / "energy_full_vectors.txt", log, ["vpc"], 1e-9, 2)
 
 
-def test_garbled_measure_fails():
-    log = (CASES / "energy_measures.txt").read_text().replace("5.00000e-16 from=  1.00000e-09", "5.0x0e-16")
-    with pytest.raises(ngspice.SimulationError, match="cannot parse the measure e_vpc_1"):
+@pytest.mark.parametrize("value, reason", [("5.0x0e-16", "cannot parse the measure e_vpc_1"),
+                                           ("nan", "the measure e_vpc_1 is nan")])
+def test_garbled_measure_fails(value, reason):
+    log = (CASES / "energy_measures.txt").read_text().replace("5.00000e-16 from=  1.00000e-09", value)
+    with pytest.raises(ngspice.SimulationError, match=reason):
         energy.evaluate(CASES / "energy_full_vectors.txt", log, ["vpc"], 1e-9, 2)
 
 

@@ -70,6 +70,13 @@ def test_cycle_energies_by_hand():
     assert energy.cycle_energies(time, power, 1e-9, 2) == pytest.approx([0.5e-9, 0.5e-9])
 
 
+def test_integral_error_by_hand():
+    # ngspice 2.1 against our 2.0 on VPC, the totals equal
+    ours = {"vpc": np.array([1.0, 2.0]), "control": np.array([0.5, 0.0])}
+    spice = {"vpc": np.array([1.0, 2.1]), "total": np.array([1.5, 2.0])}
+    assert energy.integral_error(ours, spice) == pytest.approx(0.1 / 2.1)
+
+
 def test_cycle_energies_need_the_whole_walk():
     time = np.linspace(0, 1.5e-9, 4)
     with pytest.raises(ngspice.SimulationError, match="not over 2 cycles"):
@@ -222,3 +229,25 @@ def test_extracted_buffer_at_125mhz(tmp_path):
     assert run.integ_error < 5.0
     assert np.all(run.energies["vpc"] > 0)
     assert np.all(run.highs > 0.9 * VDD)
+
+
+@pytest.mark.parametrize("corner, reruns", [("tt", True), ("ss", False)])
+def test_signoff_run_reads_its_environment(corner, reruns, monkeypatch, capsys, tmp_path):
+    monkeypatch.setenv("SIGNOFF_NETLIST", str(tmp_path / "cells.spice"))
+    monkeypatch.setenv("SIGNOFF_CORNER", corner)
+    monkeypatch.setenv("SIGNOFF_VDD", "1.08")
+    monkeypatch.setenv("SIGNOFF_TEMP", "125")
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+
+    def fake_bench(cell, netlist, corner_used, work, *, rates, half_step, jobs):
+        assert netlist == tmp_path / "cells.spice" and work == tmp_path / "energy"
+        assert (corner_used.process, corner_used.vdd, corner_used.temperature) == (corner, 1.08, 125.0)
+        assert rates == list(energy.RATES) and half_step == reruns
+        runs = {rate: rate_run([100.0, 99.5], rate=rate) for rate in rates}
+        return result_of(runs, dict(runs) if half_step else None)
+
+    monkeypatch.setattr(energy, "bench", fake_bench)
+    assert energy.main(["cssal_and2_1", "--report", str(tmp_path / "report.txt")]) == 0
+    printed = capsys.readouterr().out
+    assert printed.count("mhz_pct = ") == 9
+    assert ("step_shift_pp = 0" in printed) == reruns

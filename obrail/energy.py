@@ -347,7 +347,11 @@ def main(argv: Sequence[str] | None = None) -> int:
     arguments = parser.parse_args(argv)
 
     cell = arguments.cell
-    corner = corner_from_environment()
+    try:
+        corner = corner_from_environment()
+    except ValueError as error:
+        print(f"energy-balance bench failed on {cell}: corner from the environment: {error}", file=sys.stderr)
+        return 2
     netlist = arguments.netlist or Path(os.environ.get("SIGNOFF_NETLIST") or
                                         ROOT / "build" / "extracted" / f"{cell}.spice")
     report = arguments.report or ROOT / "build" / "energy" / f"{cell}_{corner.name}.txt"

@@ -122,6 +122,11 @@ def test_missing_netlist_fails(tmp_path, monkeypatch):
                         "--report", str(tmp_path / "report.txt")]) == 2
 
 
+def test_garbled_corner_fails(monkeypatch, tmp_path):
+    monkeypatch.setenv("SIGNOFF_VDD", "1.2V")
+    assert energy.main(["cssal_buf_1", "--report", str(tmp_path / "report.txt")]) == 2
+
+
 # transition walk
 
 @pytest.mark.parametrize("cell, count", [("cssal_buf_1", 4), ("cssal_and2_1", 16),

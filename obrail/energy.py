@@ -88,17 +88,21 @@ class Result:
     runs: dict[str, RateRun]
     half_step: dict[str, RateRun] = field(default_factory=dict)
     seconds: float = 0.0
+    failures: dict[str, str] = field(default_factory=dict)
 
     def figures(self) -> dict[str, float]:
+        """Figures of the runs that finished; those of a failed run are left out."""
         figures = {}
         for rate, run in self.runs.items():
             figures[f"ned_{rate}mhz_pct"] = run.ned()
             figures[f"nsd_{rate}mhz_pct"] = run.nsd()
             figures[f"ned_total_{rate}mhz_pct"] = run.ned_total()
-        figures["integ_error_pct"] = max(run.integ_error for run in self.runs.values())
-        if self.half_step:
+        if self.runs:
+            figures["integ_error_pct"] = max(run.integ_error for run in self.runs.values())
+        if any(rate in self.runs for rate in self.half_step):
             figures["step_shift_pp"] = step_shift(self.runs, self.half_step)
-        figures["swing_min_pct"] = min(100 * run.highs.min() / self.corner.vdd for run in self.runs.values())
+        if self.runs:
+            figures["swing_min_pct"] = min(100 * run.highs.min() / self.corner.vdd for run in self.runs.values())
         return figures
 
 
@@ -259,6 +263,8 @@ def step_shift(runs: Mapping[str, RateRun], half_step: Mapping[str, RateRun]) ->
     """Largest move of any NED, in percentage points, between a run and its half-step rerun."""
     shifts = []
     for rate, rerun in half_step.items():
+        if rate not in runs:
+            continue
         run = runs[rate]
         shifts += [abs(rerun.ned() - run.ned()), abs(rerun.ned_total() - run.ned_total())]
     if not shifts:
@@ -277,17 +283,27 @@ def bench(cell: str, netlist: Path, corner: Corner, work: Path, *, rates: Sequen
     plan = [(rate, 2) for rate in rates if half_step] + [(rate, 1) for rate in rates]
     jobs = max(1, min(len(plan), jobs or os.cpu_count() or 1))
 
+    # Every run is waited for, so that one abort still leaves the others in the report.
     start = time.monotonic()
+    finished, failures = {}, {}
     with ThreadPoolExecutor(max_workers=jobs) as pool:
         futures = {(rate, divider): pool.submit(run_rate, cell, copy, rate, corner,
                                                 work / f"{rate}mhz_step{divider}", divider)
                    for rate, divider in plan}
-        finished = {key: future.result() for key, future in futures.items()}
+        for (rate, divider), future in futures.items():
+            try:
+                finished[(rate, divider)] = future.result()
+            except (ngspice.SimulationError, ValueError) as error:
+                failures[run_label(rate, divider)] = str(error)
 
     return Result(cell=cell, netlist=Path(netlist), corner=corner,
-                  runs={rate: finished[(rate, 1)] for rate in rates},
-                  half_step={rate: finished[(rate, 2)] for rate in rates if half_step},
-                  seconds=time.monotonic() - start)
+                  runs={rate: finished[(rate, 1)] for rate in rates if (rate, 1) in finished},
+                  half_step={rate: finished[(rate, 2)] for rate in rates if (rate, 2) in finished},
+                  seconds=time.monotonic() - start, failures=failures)
+
+
+def run_label(rate: str, divider: int) -> str:
+    return f"{RATES[rate] / 1e6:g} MHz" + (" at half the step" if divider == 2 else "")
 
 
 # report
@@ -326,10 +342,13 @@ def report_lines(result: Result, figures: Mapping[str, float]) -> list[str]:
              f"corner {corner.name} ({corner.process}, {corner.vdd:g} V, {corner.temperature:g} C), "
              f"{function.LOAD * 1e15:g} fF on each output rail", ""]
     for rate, run in result.runs.items():
-        lines += rate_lines(run, corner.vdd, f"{RATES[rate] / 1e6:g} MHz")
+        lines += rate_lines(run, corner.vdd, run_label(rate, 1))
     for rate, run in result.half_step.items():
-        lines += rate_lines(run, corner.vdd, f"{RATES[rate] / 1e6:g} MHz at half the step")
-    lines += [f"all runs of the cell took {result.seconds:.1f} s", "", "Figures", ""]
+        lines += rate_lines(run, corner.vdd, run_label(rate, 2))
+    for label, error in result.failures.items():
+        lines += [f"{label}: FAILED, {error}", ""]
+    lines += [f"all runs of the cell took {result.seconds:.1f} s", "",
+              "Figures" + (" of the runs that finished, not valid as a whole" if result.failures else ""), ""]
     lines += [f"{name} = {value:.6g}" for name, value in figures.items()]
     return lines
 
@@ -369,8 +388,15 @@ def main(argv: Sequence[str] | None = None) -> int:
         print(f"energy-balance bench failed on {cell}: {error}", file=sys.stderr)
         return 2
 
+    # A failed run voids the bench, so its figures go to the report only.
     report.parent.mkdir(parents=True, exist_ok=True)
     report.write_text("\n".join(report_lines(result, figures)) + "\n")
+    if result.failures:
+        for label, error in result.failures.items():
+            print(f"energy-balance bench failed on {cell} at {label}: {error}", file=sys.stderr)
+        print(f"report in {report}", file=sys.stderr)
+        return 2
+
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
     print(f"report in {report}")

@@ -256,3 +256,19 @@ def test_signoff_run_reads_its_environment(corner, reruns, monkeypatch, capsys, 
     printed = capsys.readouterr().out
     assert printed.count("mhz_pct = ") == 9
     assert ("step_shift_pp = 0" in printed) == reruns
+
+
+def test_one_aborted_rerun_fails_the_bench(monkeypatch, capsys, tmp_path):
+    def fake_run(cell, netlist, rate, corner, folder, divider=1):
+        if (rate, divider) == ("125", 2):
+            raise ngspice.SimulationError("ngspice reported: Timestep too small")
+        return rate_run([100.0, 99.5], rate=rate)
+
+    monkeypatch.setattr(energy, "run_rate", fake_run)
+    report = tmp_path / "report.txt"
+    code = energy.main(["cssal_buf_1", "--netlist", str(CASES / "buf_lvs.spice"), "--report", str(report)])
+    captured = capsys.readouterr()
+    assert code == 2
+    assert " = " not in captured.out
+    assert "125 MHz at half the step: Timestep too small" in captured.err.replace("ngspice reported: ", "")
+    assert "125 MHz at half the step: FAILED" in report.read_text()

@@ -47,6 +47,9 @@ class Integrals:
 def integral_error(energies: Mapping[str, np.ndarray], spice: Mapping[str, np.ndarray]) -> float:
     """Largest difference of the two integrals, as a share of ngspice's, over every measured cycle."""
     ours = {"vpc": energies["vpc"], "total": sum(energies.values())}
+    for name in MEASURED:
+        if np.any(spice[name] == 0):
+            raise ngspice.SimulationError(f"ngspice's integral of p_{name} is zero in a cycle")
     return max(float(np.max(np.abs(ours[name] - spice[name]) / np.abs(spice[name]))) for name in MEASURED)
 
 
@@ -241,7 +244,7 @@ def run_rate(cell: str, netlist: Path, rate: str, corner: Corner, folder: Path,
     integrals = integrate(circuit(cell, period, corner.vdd, walk), line_groups(cell), period, len(walk),
                           max_step, folder, includes=[netlist], corner=corner.process,
                           temperature=corner.temperature, probes=["v(Y)", "v(Y_N)"],
-                          title=f"{cell} energy at {rate} MHz")
+                          title=f"{cell} energy at {RATES[rate] / 1e6:g} MHz")
     seconds = time.monotonic() - start
 
     # cycle 0 only sets up the first vector

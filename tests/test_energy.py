@@ -77,6 +77,13 @@ def test_integral_error_by_hand():
     assert energy.integral_error(ours, spice) == pytest.approx(0.1 / 2.1)
 
 
+def test_zero_integral_fails():
+    # what a run cut short in its last cycle leaves
+    ours = {"vpc": np.array([1.0, 0.0])}
+    with pytest.raises(ngspice.SimulationError, match="zero in a cycle"):
+        energy.integral_error(ours, {"vpc": np.array([1.0, 0.0]), "total": np.array([1.0, 0.0])})
+
+
 def test_cycle_energies_need_the_whole_walk():
     time = np.linspace(0, 1.5e-9, 4)
     with pytest.raises(ngspice.SimulationError, match="not over 2 cycles"):

@@ -28,7 +28,7 @@ First review
      - The RC hand check compared a whole cycle of two ramps with the one-ramp formula, so a correct bench failed by a factor of 1.9.
      - serious
      - Compare with E = 2 (RC/tau) C V^2 [1 - (RC/tau)(1 - exp(-tau/RC))], and a step with C V^2.
-     - Not built yet (energy-balance bench).
+     - ``tests/test_energy.py`` holds the bench's integration on an RC load (RC/tau = 0.01) against the two-ramp formula and a step against C V^2, within 1%.
    * - R3
      - The sign-off lef check wants a USE POWER and a USE GROUND rail across each row cell, and VSS was the only rail.
      - serious
@@ -48,7 +48,7 @@ First review
      - At ss and 125 MHz the NED reached 13.8% to 24% and depended on the previous output.
      - serious
      - Stretch rows at ss; the charge-sharing phase becomes a subject of the study.
-     - Not built yet (energy-balance bench).
+     - The energy benches run at tt and ss in ``signoff run``. At ss and 125 MHz the NED grows: 1.95% (buffer), 26.05% (AND), 17.28% (XOR), 7.27% (MUX2), shown in the stretch rows and in ``doc/results.rst``.
    * - R7
      - One ngspice run per grid point would take 18 to 40 minutes against a 10 minute budget.
      - serious
@@ -58,22 +58,22 @@ First review
      - Input and control lines carry data-dependent energy (3.2% NED against 0.05% on VPC).
      - serious
      - Report the lines apart and the NED of all lines; one run driven by a real buffer.
-     - Not built yet (energy-balance bench).
+     - The bench reports control and input energies apart and prints ``ned_total`` (2.09% for the buffer and 12.25% for the AND at 1.25 MHz). The run driven by a real buffer is not built yet.
    * - R9
      - ngspice stopped with "Timestep too small" and exited 0, and the short vectors read as zero energy.
      - serious
      - Step T/2000; fail on an abort in the log or on vectors that end early.
-     - ``obrail/ngspice.py`` does both for the function test, and ``tests/test_function.py`` runs an aborting deck and a short vector file that must fail. The energy bench is not built yet.
+     - ``obrail/ngspice.py`` fails a run on an abort in the log or on short vectors, for the function test and the energy bench alike; ``tests/test_function.py`` and ``tests/test_energy.py`` run an aborting deck. The MUX2's rerun at T/4000 aborts at 125 MHz exactly this way, and the bench fails its tt run (``signoff/pending``).
    * - R10
      - A 5% agreement of two integrals of the same vectors says nothing of step error.
      - minor
      - A half-step rerun must move no NED by more than 0.1 points.
-     - Not built yet (energy-balance bench).
+     - ``step_shift_pp`` is 0.013, 0.022 and 0.022 points for the buffer, AND and XOR at tt; the MUX2's rerun aborts (R9).
    * - R11
      - The article's table rounds energies to 0.01 fJ, so a fixed 0.01 point tolerance lists correct rows as misses.
      - minor
      - Each row's tolerance follows its own rounding.
-     - Not built yet (NED unit tests).
+     - ``tests/test_merit.py`` recomputes every NED of the table with this tolerance; 1.39% and 4.99% come out exactly, and the four rows that do not recompute are listed in ``doc/results.rst``. The fault ``ned_swapped`` fails these tests.
    * - R12
      - The budget had no line for installs, the build or the study benches.
      - minor

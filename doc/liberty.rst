@@ -43,12 +43,12 @@ transient starts from the operating point of the state before the edge, so a
 floating internal node starts where a settled cell leaves it. The input is a
 straight ramp whose 20% to 80% time is the table's slew.
 
-=====================  ==================================================
-Index                  Values
-=====================  ==================================================
-input slew (ns)        0.01, 0.03, 0.08, 0.2, 0.5, 1, 2
-load on each rail (pF) 0.0005, 0.001, 0.002, 0.004, 0.008, 0.016, 0.032
-=====================  ==================================================
+======================  ==================================================
+Index                   Values
+======================  ==================================================
+input slew (ns)         0.01, 0.03, 0.08, 0.2, 0.5, 1, 2
+load on each rail (pF)  0.0005, 0.001, 0.002, 0.004, 0.008, 0.016, 0.032
+======================  ==================================================
 
 A CSSAL input rail is about 1 fF, so the load axis reaches a fan-out of about
 thirty, and the slew axis covers the cells' own output slews at both corners.

@@ -7,14 +7,80 @@ one cycle, and ``obrail/merit.py`` reduces the set to two figures: NED, which
 is (Emax - Emin)/Emax, and NSD, which is sigma/mean with the population sigma.
 A cell whose energy does not depend on the data has both near zero.
 
-The energies of our own cells and of the kit's comparison cells are not
-measured yet, because the energy-balance bench is not built. Until then this
-page holds the one set of figures we can check, Table 1 of "Charge-sharing
-symmetric adiabatic logic in countermeasure against power analysis attacks at
-cell level" (Microelectronics Journal, 2013).
+The energy-balance bench (``python3 -m obrail.energy CELL``) drives an
+extracted cell through every transition of its inputs in one run, walking a
+de Bruijn sequence, at 1.25, 12.5 and 125 MHz, with 2 fF on each output rail
+and a step of at most T/2000. The energy of a transition is the integral of
+V(VPC) times its current over the cycle of the new input, so energy given back
+in recovery counts against it. The bench reports the energy of the control
+lines (EVAL, CX, DISCHG) and of the input rails apart, and the NED of all lines
+together. The kit's cells, a SyAL AND and a CSSAL AND without Cx are not
+measured yet.
+
+Our cells
+---------
+
+These figures come from the ``energy_*`` benches of one ``signoff run`` on the
+cells as committed, at tt (1.2 V, 25 C) and ss (1.08 V, 125 C). The schematic
+AND is the same bench on ``netlist/cssal_and2_1.spice``, run once at tt.
+
+==========================  ======  =========================  =====================  =========================
+Cell                        Corner  NED 1.25 / 12.5 / 125 (%)  NSD (%)                NED all lines (%)
+==========================  ======  =========================  =====================  =========================
+``cssal_buf_1``             tt      0.005 / 0.076 / 0.39       0.003 / 0.038 / 0.14   2.09 / 1.75 / 1.45
+``cssal_buf_1``             ss      0.004 / 0.106 / 1.95
+``cssal_and2_1``            tt      13.59 / 12.55 / 18.02      6.31 / 5.70 / 6.32     12.25 / 10.40 / 14.31
+``cssal_and2_1``            ss      13.23 / 11.98 / 26.05
+``cssal_xor2_1``            tt      4.16 / 3.29 / 10.40        1.64 / 1.28 / 3.51     10.76 / 8.69 / 15.31
+``cssal_xor2_1``            ss      3.77 / 2.85 / 17.28
+``cssal_mux2_1``            tt      no figure (below)
+``cssal_mux2_1``            ss      2.28 / 1.82 / 7.27
+schematic ``cssal_and2_1``  tt      0.047 / 0.067 / 6.67       0.021 / 0.028 / 1.89   3.59 / 3.26 / 6.98
+==========================  ======  =========================  =====================  =========================
+
+The buffer, drawn as a mirror image, meets every NED row. The AND misses by
+more than ten times its limit at every rate, although its schematic is under
+0.1% at 1.25 and 12.5 MHz, because its layout is not balanced: the
+rail-balance deck finds EVAL coupled 0.63 fF to the rising set at AB = 11 and
+0.04 fF in the other vectors (``doc/checks.rst``). The XOR misses by its N1 and
+N1_N runs. At ss and 125 MHz every NED grows, as the review of the plan found.
+The energies of the control lines and of the inputs come out negative in every
+cell, so these lines take back more than they give in a cycle; this is
+measured and not yet explained. The MUX2 has no tt figure because its rerun at
+half the step (T/4000) aborts at 125 MHz with "Timestep too small" at 506 ns,
+the failure that sets the step rule of T/2000. The bench fails the whole run
+then, and its runs at T/2000 give 2.32%, 1.94% and 3.59%.
+
+Cross-checks
+------------
+
+=======================================================  ==========  ==========  ==========
+Check                                                    buffer      AND         XOR
+=======================================================  ==========  ==========  ==========
+ngspice's integral against our trapezoid sum (%)         0.023       0.018       0.017
+largest change of an NED at half the step, tt (points)   0.013       0.022       0.022
+lowest high level of a rail in hold, tt and ss (% VDD)   98.93       98.76       98.83
+=======================================================  ==========  ==========  ==========
+
+``tests/test_energy.py`` holds the integration against two hand values on an
+RC load (RC/tau = 0.01) driven by the template's ramps: the cycle energy of
+both ramps, E = 2 (RC/tau) C V^2 [1 - (RC/tau)(1 - exp(-tau/RC))], and with a
+step in place of the ramps, C V^2. Both agree within 1%.
+
+Three faults plant one failing transition among 16 on the schematic AND, one
+at each rate: in one cycle the active rail of A starts its ramp a quarter
+period late. The bench's check mode finds NED of 55%, 59% and 54% and names
+00 -> 11 as the transition farthest from the mean.
+
+The article's figures
+---------------------
+
+The one set of figures of the article that we can check is Table 1 of
+"Charge-sharing symmetric adiabatic logic in countermeasure against power
+analysis attacks at cell level" (Microelectronics Journal, 2013).
 
 Table 1 of the article
-----------------------
+~~~~~~~~~~~~~~~~~~~~~~
 
 The table gives Emin, Emax, mean, sigma, NED and NSD of an AND, an XOR and a
 GF(2^4) cellular multiplier in SAL, SyAL, CSSAL (the article's "Proposed"

@@ -82,6 +82,13 @@ class RateRun:
         """Best and worst transition of the power clock."""
         return merit.extremes(dict(zip(self.names, self.energies["vpc"])))
 
+    def outlier(self) -> str:
+        """The transition farthest from the mean energy of the power clock; a tie goes to the larger energy."""
+        values = [float(value) for value in self.energies["vpc"]]
+        mean = sum(values) / len(values)
+        index = max(range(len(values)), key=lambda number: (abs(values[number] - mean), values[number]))
+        return self.names[index]
+
 
 @dataclass
 class Result:
@@ -408,9 +415,10 @@ def main(argv: Sequence[str] | None = None) -> int:
     if arguments.ned_limit is not None:
         for rate, run in result.runs.items():
             if run.ned() > arguments.ned_limit:
-                _, worst = run.extremes()
+                lowest, highest = run.extremes()
                 print(f"NED at {RATES[rate] / 1e6:g} MHz is {run.ned():.4g}%, over the limit of "
-                      f"{arguments.ned_limit:g}%; worst transition {worst}")
+                      f"{arguments.ned_limit:g}%; worst transition {run.outlier()} (farthest from the mean), "
+                      f"lowest {lowest}, highest {highest}")
                 verdict = 1
     return verdict
 

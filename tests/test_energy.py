@@ -279,3 +279,15 @@ def test_one_aborted_rerun_fails_the_bench(monkeypatch, capsys, tmp_path):
     assert " = " not in captured.out
     assert "125 MHz at half the step: Timestep too small" in captured.err.replace("ngspice reported: ", "")
     assert "125 MHz at half the step: FAILED" in report.read_text()
+
+
+@pytest.mark.parametrize("energies, expected", [
+    ([100.0, 100.0, 100.0, 90.0], 3),
+    ([90.0, 100.0, 100.0, 100.0], 0),
+    ([100.0, 100.0, 100.0, 110.0], 3),
+    ([110.0, 100.0, 100.0, 100.0], 0),
+])
+def test_outlier_is_the_transition_farthest_from_the_mean(energies, expected):
+    names = ["00 -> 01", "01 -> 10", "10 -> 11", "11 -> 00"]
+    run = rate_run(energies, highs=(VDD,) * 4, names=names)
+    assert run.outlier() == names[expected]

@@ -22,9 +22,9 @@ Liberty at tt and ss in `lib/` and a Verilog model in `verilog/`, whose delays
 come from the Liberty file (`doc/liberty.rst`). OpenROAD routes a block of
 every row cell (`doc/block.rst`). The rail-balance deck (`python3 -m
 obrail.rails CELL`) and the branch-symmetry check (`python3 -m obrail.symmetry
-CELL`) run on every cell inside `signoff run` (`doc/checks.rst`). The
-energy-balance bench is not built yet, and every figure not met stands on the
-open list, `signoff/pending`.
+CELL`) run on every cell inside `signoff run` (`doc/checks.rst`), and so does
+the energy-balance bench (`python3 -m obrail.energy CELL`, `doc/results.rst`).
+Every figure not met stands on the open list, `signoff/pending`.
 
 ## Use
 
@@ -43,13 +43,13 @@ number of cores).
 
 ## Study
 
-`doc/results.rst` is the study page. For now it recomputes every NED of
-Table 1 of "Charge-sharing symmetric adiabatic logic in countermeasure against
-power analysis attacks at cell level" (Microelectronics Journal, 2013), copied
-into `tests/fixtures/paper_table1.csv`, with `obrail.merit`, within what the
-table's rounding allows; the rows that do not recompute are listed there. The
-energy, NED and NSD of our own cells and of the kit's comparison cells wait for
-the energy-balance bench.
+`doc/results.rst` is the study page. It gives the energy figures of our
+cells at each rate and corner, and recomputes every NED of Table 1 of
+"Charge-sharing symmetric adiabatic logic in countermeasure against power
+analysis attacks at cell level" (Microelectronics Journal, 2013), copied into
+`tests/fixtures/paper_table1.csv`, within what the table's rounding allows;
+the rows that do not recompute are listed there. The kit's comparison cells
+and the SyAL and no-Cx ANDs are not measured yet.
 
 ## Tools
 

@@ -53,9 +53,12 @@ def cycle_shapes(inputs: Sequence[str], vector: Sequence[int]) -> dict[str, tupl
 
 
 def waveforms(period: float, vdd: float, inputs: Sequence[str],
-              vectors: Sequence[Sequence[int]]) -> dict[str, list[tuple[float, float]]]:
+              vectors: Sequence[Sequence[int]], lead: float = 0.0) -> dict[str, list[tuple[float, float]]]:
+    """Points of every line, one cycle per vector, moved lead seconds earlier for a stage that runs ahead."""
     if not vectors:
         raise ValueError("at least one input vector is needed")
+    if lead < 0:
+        raise ValueError(f"lead must not be negative, got {lead!r}")
 
     points: dict[str, list[tuple[float, float]]] = {}
     for cycle, vector in enumerate(vectors):
@@ -67,7 +70,25 @@ def waveforms(period: float, vdd: float, inputs: Sequence[str],
                 if trace and time <= trace[-1][0]:
                     continue
                 trace.append((time, level * vdd))
+    if lead:
+        points = {node: advance(trace, lead) for node, trace in points.items()}
     return points
+
+
+def advance(points: Sequence[tuple[float, float]], lead: float) -> list[tuple[float, float]]:
+    """The trace moved lead earlier and cut at time 0, where its level is interpolated."""
+    # Times within a part per billion of the lead are taken as 0, so that
+    # rounding leaves no second point just after the start.
+    moved = [(0.0 if abs(time - lead) <= 1e-9 * lead else time - lead, level) for time, level in points]
+    before = [point for point in moved if point[0] <= 0]
+    after = [point for point in moved if point[0] > 0]
+    if not before:
+        raise ValueError("the trace starts after time 0")
+    start_time, start_level = before[-1]
+    if after and start_time < 0:
+        next_time, next_level = after[0]
+        start_level += (next_level - start_level) * -start_time / (next_time - start_time)
+    return [(0.0, start_level)] + after
 
 
 def pwl(points: Sequence[tuple[float, float]], per_line: int = 6) -> str:
@@ -77,9 +98,10 @@ def pwl(points: Sequence[tuple[float, float]], per_line: int = 6) -> str:
 
 
 def sources(period: float, vdd: float, inputs: Sequence[str],
-            vectors: Sequence[Sequence[int]], reference: str = "0") -> str:
-    """One voltage source V<node> per control line and input rail, one cycle per vector."""
+            vectors: Sequence[Sequence[int]], reference: str = "0", *, lead: float = 0.0,
+            suffix: str = "") -> str:
+    """One voltage source V<node><suffix> per control line and input rail, one cycle per vector."""
     cards = []
-    for node, points in waveforms(period, vdd, inputs, vectors).items():
-        cards.append(f"V{node} {node} {reference} {pwl(points)}")
+    for node, points in waveforms(period, vdd, inputs, vectors, lead).items():
+        cards.append(f"V{node}{suffix} {node}{suffix} {reference} {pwl(points)}")
     return "\n".join(cards) + "\n"

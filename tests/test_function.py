@@ -194,6 +194,35 @@ def test_pwl_against_hand_values():
             assert np.interp(time, times, values) == pytest.approx(value, abs=1e-9), (node, time)
 
 
+def test_lead_of_a_phase_turns_the_clock_into_the_ramp():
+    # the stage before runs T/4 ahead, so its VPC has the shape of this stage's EVAL
+    vectors = [(1,), (0,), (1,)]
+    ahead = phases.waveforms(80e-9, 1.2, ["A"], vectors, lead=20e-9)
+    own = phases.waveforms(80e-9, 1.2, ["A"], vectors)
+    times = np.linspace(0, 220e-9, 441)
+    for mine, theirs, shift in [("VPC", "EVAL", 0.0), ("EVAL", "EVAL", 20e-9), ("DISCHG", "DISCHG", 20e-9),
+                                ("A", "A", 20e-9), ("A_N", "A_N", 20e-9)]:
+        lead_times, lead_values = np.array(ahead[mine]).T
+        own_times, own_values = np.array(own[theirs]).T
+        assert lead_times[0] == 0.0 and np.all(np.diff(lead_times) > 0), mine
+        assert np.interp(times, lead_times, lead_values) == pytest.approx(
+            np.interp(times + shift, own_times, own_values), abs=1e-12), mine
+
+
+@pytest.mark.parametrize("lead, level", [(4.999e-9, 0.29994), (5.001e-9, 0.30006)])
+def test_lead_between_points_interpolates_the_start(lead, level):
+    # EVAL ramps 0 to 1.2 V over the first 20 ns, so a lead near 5 ns starts it near 0.3 V
+    table = parse_sources(phases.sources(80e-9, 1.2, [], [()], lead=lead, suffix="_PREV"))
+    times, values = table["EVAL_PREV"]
+    assert times[0] == 0.0 and values[0] == pytest.approx(level, abs=1e-9)
+    assert times[1] == pytest.approx(20e-9 - lead)
+
+
+def test_negative_lead_fails():
+    with pytest.raises(ValueError, match="lead"):
+        phases.sources(80e-9, 1.2, ["A"], [(1,)], lead=-1e-9)
+
+
 # transition order
 
 @pytest.mark.parametrize("count", [1, 2, 3, 4, 8])

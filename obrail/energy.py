@@ -20,7 +20,12 @@ ROOT = Path(__file__).resolve().parent.parent
 RATES = {"1p25": 1.25e6, "12p5": 12.5e6, "125": 125e6}
 STEPS_PER_PERIOD = 2000
 CONTROL_LINES = ("EVAL", "CX", "DISCHG")
-GROUPS = ("vpc", "control", "input")
+PROBES = ("v(Y)", "v(Y_N)", "i(VVPC)")
+
+# driven run: every input pair comes from a buffer of the stage before
+BUFFER = "cssal_buf_1"
+PREVIOUS = "_PREV"
+DRIVEN_RATE = "12p5"
 
 # ngspice's own integrals, checked against the trapezoid sum
 MEASURED = ("vpc", "total")
@@ -67,7 +72,7 @@ class RateRun:
 
     @property
     def total(self) -> np.ndarray:
-        return sum(self.energies[group] for group in GROUPS)
+        return sum(self.energies.values())
 
     def ned(self) -> float:
         return 100 * merit.ned(self.energies["vpc"])
@@ -220,31 +225,40 @@ def integrate(circuit: str, groups: Mapping[str, Sequence[str]], period: float, 
 
 # cell bench
 
-def circuit(cell: str, period: float, vdd: float, vectors: Sequence[Sequence[int]]) -> str:
-    inputs, _ = function.CELLS[cell]
-    lines = [
-        phases.sources(period, vdd, inputs, vectors),
+def cell_lines(cell: str) -> list[str]:
+    return [
         "VVSS VSS 0 0",
         f"X{cell} {' '.join(function.ports(cell))} {cell}",
         f"CY Y VSS {function.LOAD:g}",
         f"CY_N Y_N VSS {function.LOAD:g}",
     ]
+
+
+def circuit(cell: str, period: float, vdd: float, vectors: Sequence[Sequence[int]]) -> str:
+    inputs, _ = function.CELLS[cell]
+    lines = [phases.sources(period, vdd, inputs, vectors), *cell_lines(cell)]
     return "\n".join(lines) + "\n"
 
 
 def run_rate(cell: str, netlist: Path, rate: str, corner: Corner, folder: Path,
              divider: int = 1) -> RateRun:
     """One run of the whole de Bruijn walk at one rate; divider shortens the step."""
-    _, logic = function.CELLS[cell]
     walk = sequence(cell)
+    period = 1 / RATES[rate]
+    return run_walk(cell, walk, circuit(cell, period, corner.vdd, walk), line_groups(cell), [netlist],
+                    rate, corner, folder, divider, title=f"{cell} energy at {RATES[rate] / 1e6:g} MHz")
+
+
+def run_walk(cell: str, walk: Sequence[tuple[int, ...]], text: str, groups: Mapping[str, Sequence[str]],
+             includes: Sequence[Path], rate: str, corner: Corner, folder: Path, divider: int = 1, *,
+             title: str) -> RateRun:
+    _, logic = function.CELLS[cell]
     period = 1 / RATES[rate]
     max_step = period / (STEPS_PER_PERIOD * divider)
 
     start = time.monotonic()
-    integrals = integrate(circuit(cell, period, corner.vdd, walk), line_groups(cell), period, len(walk),
-                          max_step, folder, includes=[netlist], corner=corner.process,
-                          temperature=corner.temperature, probes=["v(Y)", "v(Y_N)"],
-                          title=f"{cell} energy at {RATES[rate] / 1e6:g} MHz")
+    integrals = integrate(text, groups, period, len(walk), max_step, folder, includes=includes,
+                          corner=corner.process, temperature=corner.temperature, probes=PROBES, title=title)
     seconds = time.monotonic() - start
 
     # cycle 0 only sets up the first vector

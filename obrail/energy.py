@@ -276,6 +276,105 @@ def run_walk(cell: str, walk: Sequence[tuple[int, ...]], text: str, groups: Mapp
                    seconds=seconds, folder=folder)
 
 
+# driven run
+
+def driven_circuit(cell: str, period: float, vdd: float, vectors: Sequence[Sequence[int]]) -> str:
+    """The cell with each input pair driven by a buffer of the stage before, which runs T/4 ahead."""
+    inputs, _ = function.CELLS[cell]
+    if len(vectors) < 2 or tuple(vectors[0]) != tuple(vectors[-1]):
+        raise ValueError("the driven run needs a walk that ends on the vector it starts with")
+
+    # The buffers carry each vector a phase earlier, so their charge sharing
+    # for the vector after the last one falls inside the run. The walk is a
+    # cycle, so that vector is the second one.
+    ahead = [*vectors, vectors[1]]
+    lines = [phases.sources(period, vdd, (), [()] * len(vectors)),
+             phases.sources(period, vdd, inputs, ahead, lead=period / 4, suffix=PREVIOUS)]
+
+    for name in inputs:
+        nodes = {"A": name + PREVIOUS, "A_N": name + "_N" + PREVIOUS, "Y": name, "Y_N": name + "_N",
+                 "VPC": "VPC" + PREVIOUS, "VSS": "VSS"}
+        nodes.update({line: line + PREVIOUS for line in CONTROL_LINES})
+        lines.append(f"XDRIVE{name} {' '.join(nodes[port] for port in function.ports(BUFFER))} {BUFFER}")
+    lines += cell_lines(cell)
+    return "\n".join(lines) + "\n"
+
+
+def driven_groups(cell: str) -> dict[str, list[str]]:
+    inputs, _ = function.CELLS[cell]
+    return {"vpc": ["VPC"], "control": list(CONTROL_LINES),
+            "buffer_vpc": ["VPC" + PREVIOUS],
+            "buffer_control": [line + PREVIOUS for line in CONTROL_LINES],
+            "buffer_input": [rail + PREVIOUS for rail in phases.rails(inputs)]}
+
+
+def run_driven(cell: str, includes: Sequence[Path], corner: Corner, folder: Path,
+               rate: str = DRIVEN_RATE) -> RateRun:
+    walk = sequence(cell)
+    period = 1 / RATES[rate]
+    return run_walk(cell, walk, driven_circuit(cell, period, corner.vdd, walk), driven_groups(cell), includes,
+                    rate, corner, folder, title=f"{cell} driven by {BUFFER} at {RATES[rate] / 1e6:g} MHz")
+
+
+@dataclass
+class DrivenResult:
+    cell: str
+    netlists: list[Path]
+    corner: Corner
+    rate: str
+    ideal: RateRun | None
+    driven: RateRun | None
+    seconds: float = 0.0
+    failures: dict[str, str] = field(default_factory=dict)
+
+    def figures(self) -> dict[str, float]:
+        figures = {}
+        tag = self.rate
+        if self.ideal:
+            figures[f"ned_{tag}mhz_pct"] = self.ideal.ned()
+            figures[f"nsd_{tag}mhz_pct"] = self.ideal.nsd()
+        if self.driven:
+            run = self.driven
+            figures[f"ned_driven_{tag}mhz_pct"] = run.ned()
+            figures[f"nsd_driven_{tag}mhz_pct"] = run.nsd()
+            figures[f"ned_total_driven_{tag}mhz_pct"] = run.ned_total()
+            figures[f"ned_buffer_vpc_{tag}mhz_pct"] = 100 * merit.ned(run.energies["buffer_vpc"])
+            figures["swing_driven_min_pct"] = 100 * run.highs.min() / self.corner.vdd
+        runs = [run for run in (self.ideal, self.driven) if run]
+        if runs:
+            figures["integ_error_pct"] = max(run.integ_error for run in runs)
+        return figures
+
+
+def driven(cell: str, netlist: Path, buffer_netlist: Path, corner: Corner, work: Path, *,
+           rate: str = DRIVEN_RATE, jobs: int | None = None) -> DrivenResult:
+    """The driven run and the ideal-source run of the bench at the same rate, side by side."""
+    if cell not in function.CELLS:
+        raise ValueError(f"unknown cell {cell}, expected one of {', '.join(function.CELLS)}")
+    work = Path(work)
+    copy = function.simulation_netlist(cell, netlist, work)
+    buffer_copy = function.simulation_netlist(BUFFER, buffer_netlist, work / "buffer")
+
+    # One netlist that holds every cell is included once, or its subcircuits would be defined twice.
+    same = Path(netlist).resolve() == Path(buffer_netlist).resolve()
+    includes = [copy] if same else [copy, buffer_copy]
+
+    start = time.monotonic()
+    finished, failures = {}, {}
+    with ThreadPoolExecutor(max_workers=max(1, min(2, jobs or os.cpu_count() or 1))) as pool:
+        futures = {"driven": pool.submit(run_driven, cell, includes, corner, work / f"{rate}mhz_driven", rate),
+                   "ideal": pool.submit(run_rate, cell, copy, rate, corner, work / f"{rate}mhz_step1")}
+        for kind, future in futures.items():
+            try:
+                finished[kind] = future.result()
+            except (ngspice.SimulationError, ValueError) as error:
+                failures[f"{run_label(rate, 1)} {kind}"] = str(error)
+
+    return DrivenResult(cell=cell, netlists=[Path(netlist)] if same else [Path(netlist), Path(buffer_netlist)],
+                        corner=corner, rate=rate, ideal=finished.get("ideal"), driven=finished.get("driven"),
+                        seconds=time.monotonic() - start, failures=failures)
+
+
 def step_shift(runs: Mapping[str, RateRun], half_step: Mapping[str, RateRun]) -> float:
     """Largest move of any NED, in percentage points, between a run and its half-step rerun."""
     shifts = []
@@ -370,6 +469,59 @@ def report_lines(result: Result, figures: Mapping[str, float]) -> list[str]:
     return lines
 
 
+def spread_line(label: str, names: Sequence[str], values: np.ndarray) -> str:
+    best, worst = merit.extremes(dict(zip(names, values)))
+    return (f"{label}: Emin {1e15 * values.min():.5f} fJ ({best}), Emax {1e15 * values.max():.5f} fJ ({worst}), "
+            f"mean {1e15 * values.mean():.5f} fJ, NED {100 * merit.ned(values):.4f}%, "
+            f"NSD {100 * merit.nsd(values):.4f}%")
+
+
+def driven_lines(result: DrivenResult, figures: Mapping[str, float]) -> list[str]:
+    corner, ideal, run = result.corner, result.ideal, result.driven
+    lines = [f"Driven run of {result.cell}", "netlists " + ", ".join(map(str, result.netlists)),
+             f"corner {corner.name} ({corner.process}, {corner.vdd:g} V, {corner.temperature:g} C), "
+             f"{function.LOAD * 1e15:g} fF on each output rail",
+             f"each input pair is driven by {BUFFER}, whose VPC and controls run T/4 ahead of the cell's",
+             "", run_label(result.rate, 1), ""]
+    for label, each in (("ideal sources", ideal), ("driven", run)):
+        if each:
+            lines.append(f"{label}: period {each.period * 1e9:g} ns, maximum step {each.max_step * 1e12:g} ps, "
+                         f"run time {each.seconds:.1f} s, folder {each.folder}")
+
+    # table
+    columns = []
+    if ideal:
+        columns.append(("ideal VPC (fJ)", 1e15 * ideal.energies["vpc"], ".5f"))
+    if run:
+        columns += [("driven VPC (fJ)", 1e15 * run.energies["vpc"], ".5f"),
+                    ("buffer VPC (fJ)", 1e15 * run.energies["buffer_vpc"], ".5f"),
+                    ("driven all (fJ)", 1e15 * run.total, ".5f"),
+                    ("high (% VDD)", 100 * run.highs / corner.vdd, ".3f")]
+    if columns:
+        names = (run or ideal).names
+        lines += ["", f"{'transition':<16}" + "".join(f"{title:>18}" for title, _, _ in columns)]
+        for index, name in enumerate(names):
+            lines.append(f"{name:<16}" + "".join(f"{values[index]:>18{form}}" for _, values, form in columns))
+        lines.append("")
+
+    # spread
+    if ideal:
+        lines.append(spread_line("ideal sources, VPC", ideal.names, ideal.energies["vpc"]))
+    if run:
+        lines += [spread_line("driven, VPC", run.names, run.energies["vpc"]),
+                  spread_line("driven, buffers' VPC", run.names, run.energies["buffer_vpc"]),
+                  spread_line("driven, all lines", run.names, run.total),
+                  f"driven: ngspice integral against the trapezoid sum: {run.integ_error:.2g}% at most, "
+                  f"lowest high level in hold {100 * run.highs.min() / corner.vdd:.3f}% of VDD"]
+    lines.append("")
+    for label, error in result.failures.items():
+        lines += [f"{label}: FAILED, {error}", ""]
+    lines += [f"both runs took {result.seconds:.1f} s", "",
+              "Figures" + (" of the runs that finished, not valid as a whole" if result.failures else ""), ""]
+    lines += [f"{name} = {value:.6g}" for name, value in figures.items()]
+    return lines
+
+
 def main(argv: Sequence[str] | None = None) -> int:
     parser = argparse.ArgumentParser(prog="python3 -m obrail.energy",
                                      description="Run the energy-balance bench on one CSSAL cell.")
@@ -377,6 +529,11 @@ def main(argv: Sequence[str] | None = None) -> int:
     parser.add_argument("--netlist", type=Path,
                         help="default: $SIGNOFF_NETLIST, else build/extracted/CELL.spice")
     parser.add_argument("--rate", choices=list(RATES), help="run this rate only, with no half-step rerun")
+    parser.add_argument("--driven", action="store_true",
+                        help=f"drive the inputs from {BUFFER} stages, beside the ideal-source run "
+                             f"(default rate {DRIVEN_RATE})")
+    parser.add_argument("--buffer-netlist", type=Path,
+                        help=f"netlist of {BUFFER} for --driven, default build/extracted/{BUFFER}.spice")
     parser.add_argument("--ned-limit", type=float, help="fail when the NED of a rate is over this many percent")
     parser.add_argument("--report", type=Path, help="default: build/energy/CELL_CORNER.txt")
     parser.add_argument("--jobs", type=int, default=os.cpu_count() or 1)
@@ -390,6 +547,9 @@ def main(argv: Sequence[str] | None = None) -> int:
         return 2
     netlist = arguments.netlist or Path(os.environ.get("SIGNOFF_NETLIST") or
                                         ROOT / "build" / "extracted" / f"{cell}.spice")
+    if arguments.driven:
+        return main_driven(arguments, corner, netlist)
+
     report = arguments.report or ROOT / "build" / "energy" / f"{cell}_{corner.name}.txt"
     work = Path(os.environ["SIGNOFF_DIR"]) / "energy" if os.environ.get("SIGNOFF_DIR") else \
         report.with_suffix("")
@@ -425,6 +585,44 @@ def main(argv: Sequence[str] | None = None) -> int:
                 _, worst = run.extremes()
                 print(f"NED at {RATES[rate] / 1e6:g} MHz is {run.ned():.4g}%, over the limit of "
                       f"{arguments.ned_limit:g}%; worst transition {worst}")
+                verdict = 1
+    return verdict
+
+
+def main_driven(arguments: argparse.Namespace, corner: Corner, netlist: Path) -> int:
+    cell = arguments.cell
+    rate = arguments.rate or DRIVEN_RATE
+    buffer_netlist = arguments.buffer_netlist or ROOT / "build" / "extracted" / f"{BUFFER}.spice"
+    report = arguments.report or ROOT / "build" / "energy" / f"{cell}_{corner.name}_driven.txt"
+    work = Path(os.environ["SIGNOFF_DIR"]) / "energy_driven" if os.environ.get("SIGNOFF_DIR") else \
+        report.with_suffix("")
+
+    try:
+        result = driven(cell, netlist, buffer_netlist, corner, work, rate=rate, jobs=arguments.jobs)
+        figures = result.figures()
+    except (ngspice.SimulationError, ValueError, OSError) as error:
+        print(f"driven run failed on {cell}: {error}", file=sys.stderr)
+        return 2
+
+    report.parent.mkdir(parents=True, exist_ok=True)
+    report.write_text("\n".join(driven_lines(result, figures)) + "\n")
+    if result.failures:
+        for label, error in result.failures.items():
+            print(f"driven run failed on {cell} at {label}: {error}", file=sys.stderr)
+        print(f"report in {report}", file=sys.stderr)
+        return 2
+
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+    print(f"report in {report}")
+
+    verdict = 0
+    if arguments.ned_limit is not None:
+        for label, run in (("ideal sources", result.ideal), ("driven", result.driven)):
+            if run.ned() > arguments.ned_limit:
+                _, worst = run.extremes()
+                print(f"NED of the {label} run at {RATES[rate] / 1e6:g} MHz is {run.ned():.4g}%, over the limit "
+                      f"of {arguments.ned_limit:g}%; worst transition {worst}")
                 verdict = 1
     return verdict
 

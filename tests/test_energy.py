@@ -1,4 +1,5 @@
 import itertools
+import re
 import math
 from pathlib import Path
 
@@ -279,3 +280,151 @@ def test_one_aborted_rerun_fails_the_bench(monkeypatch, capsys, tmp_path):
     assert " = " not in captured.out
     assert "125 MHz at half the step: Timestep too small" in captured.err.replace("ngspice reported: ", "")
     assert "125 MHz at half the step: FAILED" in report.read_text()
+
+
+# driven run
+
+def pwl_table(text):
+    text = text.replace("\n+", " ")
+    table = {}
+    for match in re.finditer(r"^V(\S+) (\S+) 0 PWL\(([^)]*)\)", text, re.MULTILINE):
+        numbers = [float(field) for field in match.group(3).split()]
+        table[match.group(2)] = (np.array(numbers[0::2]), np.array(numbers[1::2]))
+    return table
+
+
+def level(table, node, times):
+    return np.interp(times, *table[node])
+
+
+def test_driven_deck_has_both_buffers_a_phase_ahead():
+    walk = energy.sequence("cssal_and2_1")
+    stop = len(walk) * PERIOD
+    deck = energy.driven_circuit("cssal_and2_1", PERIOD, VDD, walk)
+    table = pwl_table(deck)
+    ideal = pwl_table(energy.circuit("cssal_and2_1", PERIOD, VDD, walk))
+
+    # a buffer on each input pair, and no source on the cell's inputs
+    buffers = [line.split() for line in deck.splitlines() if line.startswith("XDRIVE")]
+    assert buffers == [[f"XDRIVE{name}", f"{name}_PREV", f"{name}_N_PREV", name, f"{name}_N", "VPC_PREV",
+                        "DISCHG_PREV", "EVAL_PREV", "CX_PREV", "VSS", "cssal_buf_1"] for name in "AB"]
+    assert sorted(table) == sorted(["VPC", "DISCHG", "EVAL", "CX", "VPC_PREV", "DISCHG_PREV", "EVAL_PREV",
+                                    "CX_PREV", "A_PREV", "A_N_PREV", "B_PREV", "B_N_PREV"])
+
+    # the buffers' lines are the cell's moved T/4 earlier, so their VPC has the shape of EVAL and CX
+    times = np.linspace(0, stop - PERIOD / 4, 4001)
+    assert level(table, "VPC_PREV", times) == pytest.approx(level(table, "EVAL", times), abs=1e-12)
+    assert level(table, "VPC_PREV", times) == pytest.approx(level(table, "CX", times), abs=1e-12)
+    for node in ["VPC", "DISCHG", "EVAL", "CX"]:
+        assert level(table, node, times) == pytest.approx(level(ideal, node, times), abs=1e-12), node
+        assert level(table, node + "_PREV", times) == pytest.approx(
+            level(ideal, node, times + PERIOD / 4), abs=1e-12), node
+    for rail in ["A", "A_N", "B", "B_N"]:
+        assert level(table, rail + "_PREV", times) == pytest.approx(
+            level(ideal, rail, times + PERIOD / 4), abs=1e-12), rail
+
+    # a lead of T/4 plus T/200 no longer matches
+    assert level(table, "VPC_PREV", times) != pytest.approx(
+        level(ideal, "VPC", times + PERIOD / 4 + PERIOD / 200), abs=1e-3)
+
+
+def test_driven_walk_must_close():
+    with pytest.raises(ValueError, match="ends on the vector it starts with"):
+        energy.driven_circuit("cssal_and2_1", PERIOD, VDD, [(0, 0), (0, 1), (1, 1)])
+
+
+def test_driven_without_buffer_netlist_fails(tmp_path):
+    missing = tmp_path / "absent.spice"
+    netlist = EXTRACTED / "cssal_and2_1.spice"
+    with pytest.raises(ngspice.SimulationError, match="absent.spice: netlist not found"):
+        energy.driven("cssal_and2_1", netlist, missing, energy.Corner(), tmp_path)
+    assert energy.main(["cssal_and2_1", "--driven", "--netlist", str(netlist), "--buffer-netlist",
+                        str(missing), "--report", str(tmp_path / "report.txt")]) == 2
+
+
+def test_one_netlist_of_every_cell_is_included_once(monkeypatch, tmp_path):
+    cells = tmp_path / "cells.spice"
+    cells.write_text((CASES / "buf_lvs.spice").read_text())
+    seen = []
+
+    def fake_driven(cell, includes, corner, folder, rate="12p5"):
+        seen.append(list(includes))
+        return rate_run([100.0, 99.5])
+
+    monkeypatch.setattr(energy, "run_driven", fake_driven)
+    monkeypatch.setattr(energy, "run_rate", lambda *arguments: rate_run([100.0, 99.5]))
+    energy.driven("cssal_buf_1", cells, cells, energy.Corner(), tmp_path / "work")
+    energy.driven("cssal_buf_1", cells, CASES / "buf_lvs.spice", energy.Corner(), tmp_path / "work")
+    assert [len(includes) for includes in seen] == [1, 2]
+
+
+def driven_run(vpc, buffer_vpc, names=("00 -> 01", "01 -> 11")):
+    run = rate_run(vpc, names=names)
+    run.energies = {"vpc": run.energies["vpc"], "control": run.energies["control"],
+                    "buffer_vpc": np.array(buffer_vpc, dtype=float),
+                    "buffer_control": np.zeros(len(vpc)), "buffer_input": np.zeros(len(vpc))}
+    return run
+
+
+@pytest.mark.parametrize("buffer_vpc, best, worst", [([8.0, 9.0], "00 -> 01", "01 -> 11"),
+                                                     ([9.0, 8.0], "01 -> 11", "00 -> 01")])
+def test_driven_report_by_hand(buffer_vpc, best, worst):
+    result = energy.DrivenResult(cell="cssal_and2_1", netlists=[Path("x.spice")], corner=energy.Corner(),
+                                 rate="12p5", ideal=rate_run([100.0, 99.0]),
+                                 driven=driven_run([100.0, 98.0], buffer_vpc))
+    figures = result.figures()
+    assert figures["ned_12p5mhz_pct"] == pytest.approx(1.0)
+    assert figures["ned_driven_12p5mhz_pct"] == pytest.approx(2.0)
+    assert figures["ned_buffer_vpc_12p5mhz_pct"] == pytest.approx(100 / 9)
+    totals = np.array([100.0, 98.0]) + buffer_vpc
+    assert figures["ned_total_driven_12p5mhz_pct"] == pytest.approx(100 * (1 - totals.min() / totals.max()))
+
+    text = "\n".join(energy.driven_lines(result, figures))
+    assert f"buffers' VPC: Emin 8000000000000000.00000 fJ ({best}), Emax 9000000000000000.00000 fJ ({worst})" \
+        in text
+
+
+@pytest.mark.parametrize("least, verdict", [(99.001, 0), (98.999, 1)])
+def test_driven_ned_limit(least, verdict, monkeypatch, capsys, tmp_path):
+    monkeypatch.setattr(energy, "run_driven", lambda *arguments: driven_run([least, 100.0], [8.0, 8.0]))
+    monkeypatch.setattr(energy, "run_rate", lambda *arguments: rate_run([100.0, 99.5]))
+    code = energy.main(["cssal_and2_1", "--driven", "--netlist", str(EXTRACTED / "cssal_and2_1.spice"),
+                        "--buffer-netlist", str(CASES / "buf_lvs.spice"), "--ned-limit", "1.0",
+                        "--report", str(tmp_path / "report.txt")])
+    printed = capsys.readouterr().out
+    assert code == verdict
+    assert "ned_driven_12p5mhz_pct = " in printed
+    assert ("driven run at 12.5 MHz" in printed) == bool(verdict)
+
+
+def test_failed_driven_run_fails(monkeypatch, capsys, tmp_path):
+    def fake_driven(*arguments):
+        raise ngspice.SimulationError("ngspice reported: Timestep too small")
+
+    monkeypatch.setattr(energy, "run_driven", fake_driven)
+    monkeypatch.setattr(energy, "run_rate", lambda *arguments: rate_run([100.0, 99.5]))
+    report = tmp_path / "report.txt"
+    code = energy.main(["cssal_and2_1", "--driven", "--netlist", str(EXTRACTED / "cssal_and2_1.spice"),
+                        "--buffer-netlist", str(CASES / "buf_lvs.spice"), "--report", str(report)])
+    captured = capsys.readouterr()
+    assert code == 2
+    assert " = " not in captured.out
+    assert "12.5 MHz driven: ngspice reported: Timestep too small" in captured.err
+    assert "12.5 MHz driven: FAILED" in report.read_text()
+
+
+def test_extracted_and_driven_at_12p5mhz(tmp_path):
+    netlists = [EXTRACTED / "cssal_and2_1.spice", EXTRACTED / "cssal_buf_1.spice"]
+    for netlist in netlists:
+        assert netlist.is_file(), f"{netlist} is missing, run the sign-off extract first"
+    copies = [function.simulation_netlist("cssal_and2_1", netlists[0], tmp_path),
+              function.simulation_netlist("cssal_buf_1", netlists[1], tmp_path)]
+    run = energy.run_driven("cssal_and2_1", copies, energy.Corner(), tmp_path / "run")
+
+    assert run.names == [energy.transition_name(*pair) for pair in
+                         zip(energy.sequence("cssal_and2_1")[:-1], energy.sequence("cssal_and2_1")[1:])]
+    assert len(run.names) == 16
+    for group in ["vpc", "buffer_vpc"]:
+        assert len(run.energies[group]) == 16 and np.all(run.energies[group] > 0), group
+    assert run.integ_error < 5.0
+    assert np.all(run.highs > 0.9 * VDD)

@@ -25,7 +25,7 @@ MODEL_PY := obrail/characterise.py obrail/liberty.py obrail/function.py obrail/n
 TECH_LEF := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/lef/sg13g2_tech.lef
 BLOCK    := build/block/obrail_block
 
-.PHONY: all setup views netlists lef extract characterise models lib verilog block blocknet signoff test clean
+.PHONY: all setup views netlists lef extract characterise models lib verilog block blocknet signoff test plots clean
 
 all: setup views signoff
 
@@ -38,6 +38,15 @@ build/.python-packages: pyproject.toml
 	@mkdir -p $(@D)
 	$(REQUIREMENTS) > build/requirements.txt
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r build/requirements.txt
+	@touch $@
+
+# matplotlib for the plots, as the plots group of pyproject.toml lists it
+PLOTS_REQUIREMENTS = $(PYTHON) -c 'import tomllib; p = tomllib.load(open("pyproject.toml", "rb"))["project"]; print(*p["optional-dependencies"]["plots"], sep="\n")'
+
+build/.python-plots: pyproject.toml
+	@mkdir -p $(@D)
+	$(PLOTS_REQUIREMENTS) > build/requirements-plots.txt
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r build/requirements-plots.txt
 	@touch $@
 
 # klayout-pex in a virtual environment of its own, as the kpex group of pyproject.toml lists it
@@ -121,8 +130,23 @@ $(BLOCK).gds: $(BLOCK).def block/stream.py $(GDS)
 signoff: views models block
 	$(SIGNOFF) run $(CONFIG)
 
-test: setup extract
+# The plot tests import matplotlib, so the tests install the plots group too.
+test: setup build/.python-plots extract
 	$(PYTHON) -m pytest -q tests
+
+# energy bench at tt, whose vectors the plots read
+ENERGY_PY := obrail/energy.py obrail/phases.py obrail/function.py obrail/ngspice.py obrail/merit.py
+ENERGY_REPORTS := $(CELLS:%=build/energy/%_tt.txt)
+
+# A failed bench still writes its report, which is moved aside so that make runs it again.
+$(ENERGY_REPORTS): build/energy/%_tt.txt: build/extracted/%.spice $(ENERGY_PY)
+	env -u SIGNOFF_DIR -u SIGNOFF_NETLIST -u SIGNOFF_PROCESS -u SIGNOFF_VDD -u SIGNOFF_TEMP SIGNOFF_CORNER=tt \
+	  $(PYTHON) -m obrail.energy $* --netlist $< --report $@ --jobs $(JOBS) || \
+	  { mv -f $@ $@.failed 2>/dev/null; exit 1; }
+
+# power-clock current of every cell and rate, under build/plots
+plots: build/.python-packages build/.python-plots $(ENERGY_REPORTS) obrail/plots.py
+	$(PYTHON) -m obrail.plots $(CELLS) --energy build/energy --corner tt --out build/plots
 
 clean:
 	rm -rf build

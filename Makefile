@@ -144,9 +144,14 @@ $(ENERGY_REPORTS): build/energy/%_tt.txt: build/extracted/%.spice $(ENERGY_PY)
 	  $(PYTHON) -m obrail.energy $* --netlist $< --report $@ --jobs $(JOBS) || \
 	  { mv -f $@ $@.failed 2>/dev/null; exit 1; }
 
-# power-clock current of every cell and rate, under build/plots
-plots: build/.python-packages build/.python-plots $(ENERGY_REPORTS) obrail/plots.py
-	$(PYTHON) -m obrail.plots $(CELLS) --energy build/energy --corner tt --out build/plots
+# Power-clock current of every cell and rate, under build/plots. A bench that
+# fails in one run still leaves the vectors of the others, so every cell is
+# plotted before make plots reports the failures.
+plots: build/.python-packages build/.python-plots $(EXTRACTED)
+	@failed=""; \
+	for report in $(ENERGY_REPORTS); do $(MAKE) --no-print-directory $$report || failed="$$failed $$report"; done; \
+	$(PYTHON) -m obrail.plots $(CELLS) --energy build/energy --corner tt --out build/plots || failed="$$failed plots"; \
+	test -z "$$failed" || { echo "make plots failed on:$$failed" >&2; exit 1; }
 
 clean:
 	rm -rf build

@@ -58,7 +58,7 @@ First review
      - Input and control lines carry data-dependent energy (3.2% NED against 0.05% on VPC).
      - serious
      - Report the lines apart and the NED of all lines; one run driven by a real buffer.
-     - The bench reports control and input energies apart and prints ``ned_total`` (2.09% for the buffer and 12.25% for the AND at 1.25 MHz). The run driven by a real buffer is not built yet.
+     - The bench reports control and input energies apart and prints ``ned_total`` (2.09% for the buffer and 12.25% for the AND at 1.25 MHz). Driven by real ``cssal_buf_1`` stages, the extracted AND's NED at 12.5 MHz is 12.84% against 12.55% with ideal sources (``doc/results.rst``).
    * - R9
      - ngspice stopped with "Timestep too small" and exited 0, and the short vectors read as zero energy.
      - serious

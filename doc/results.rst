@@ -51,6 +51,36 @@ half the step (T/4000) aborts at 125 MHz with "Timestep too small" at 506 ns,
 the failure that sets the step rule of T/2000. The bench fails the whole run
 then, and its runs at T/2000 give 2.32%, 1.94% and 3.59%.
 
+Driven by real buffers
+----------------------
+
+``python3 -m obrail.energy cssal_and2_1 --driven`` runs the extracted AND at
+12.5 MHz and tt with each input pair driven by an extracted ``cssal_buf_1``
+instead of ideal sources. The buffers run one phase ahead (their VPC has the
+shape of the AND's EVAL and CX), and their own inputs are ideal sources a
+phase before them.
+
+==========================  ===============  ==================
+Figure                      ideal sources    driven by buffers
+==========================  ===============  ==================
+VPC NED (%)                 12.55            12.84
+VPC NSD (%)                 5.70             5.83
+Emin (fJ)                   6.329 (01 -> 00) 6.285 (01 -> 00)
+Emax (fJ)                   7.237 (10 -> 11) 7.211 (00 -> 11)
+lowest high level (% VDD)   99.95            99.95
+==========================  ===============  ==================
+
+Each transition takes 0.03 to 0.04 fJ less from the AND's VPC when it is
+driven, and the grouping of the energies stays the same, so the imbalance is
+the AND's own. The buffers' VPC takes 8.39 to 8.62 fJ a transition (NED
+2.73%), and all lines of the driven run together have an NED of 3.96%. These
+figures come from one run of the command on the cells as committed.
+
+``make plots`` draws the power-clock current of every cell over the whole
+walk at each rate, with the cycles of the worst and best transitions marked,
+under ``build/plots/``. It fails at the end while the MUX2's bench fails, but
+draws every plot first.
+
 Cross-checks
 ------------
 

@@ -60,15 +60,15 @@ instead of ideal sources. The buffers run one phase ahead (their VPC has the
 shape of the AND's EVAL and CX), and their own inputs are ideal sources a
 phase before them.
 
-==========================  ===============  ==================
-Figure                      ideal sources    driven by buffers
-==========================  ===============  ==================
-VPC NED (%)                 12.55            12.84
-VPC NSD (%)                 5.70             5.83
-Emin (fJ)                   6.329 (01 -> 00) 6.285 (01 -> 00)
-Emax (fJ)                   7.237 (10 -> 11) 7.211 (00 -> 11)
-lowest high level (% VDD)   99.95            99.95
-==========================  ===============  ==================
+==========================  ==================  ==================
+Figure                      ideal sources       driven by buffers
+==========================  ==================  ==================
+VPC NED (%)                 12.55               12.84
+VPC NSD (%)                 5.70                5.83
+Emin (fJ)                   6.329 (01 -> 00)    6.285 (01 -> 00)
+Emax (fJ)                   7.237 (10 -> 11)    7.211 (00 -> 11)
+lowest high level (% VDD)   99.95               99.95
+==========================  ==================  ==================
 
 Each transition takes 0.03 to 0.04 fJ less from the AND's VPC when it is
 driven, and the grouping of the energies stays the same, so the imbalance is

@@ -22,7 +22,7 @@ MACRO cssal_and2_1
     USE SIGNAL ;
     PORT
       LAYER Metal1 ;
-        RECT 5.225 5.17 5.485 5.53 ;
+        RECT 5.225 5.4 5.485 5.76 ;
     END
   END A_N
   PIN B
@@ -46,13 +46,13 @@ MACRO cssal_and2_1
     USE SIGNAL ;
     PORT
       LAYER Metal1 ;
-        RECT 3.18 0.52 3.34 0.57 ;
-        RECT 2.78 0.57 3.34 0.73 ;
-        RECT 3.18 0.73 3.34 0.78 ;
-        RECT 2.78 0.73 2.94 1.95 ;
-        RECT 2.78 1.95 4.015 2.11 ;
-        RECT 2.78 2.11 2.94 3.82 ;
-        RECT 0.53 3.82 2.94 3.98 ;
+        RECT 3.2 0.52 3.36 0.57 ;
+        RECT 2.8 0.57 3.36 0.73 ;
+        RECT 3.2 0.73 3.36 0.78 ;
+        RECT 2.8 0.73 2.96 1.95 ;
+        RECT 2.8 1.95 4.035 2.11 ;
+        RECT 2.8 2.11 2.96 3.82 ;
+        RECT 0.53 3.82 2.96 3.98 ;
         RECT 0.53 3.98 0.69 6.21 ;
     END
   END Y
@@ -61,13 +61,13 @@ MACRO cssal_and2_1
     USE SIGNAL ;
     PORT
       LAYER Metal1 ;
-        RECT 3.86 0.52 4.02 0.57 ;
-        RECT 3.86 0.57 4.42 0.73 ;
-        RECT 3.86 0.73 4.02 0.78 ;
-        RECT 4.26 0.73 4.42 2.29 ;
-        RECT 3.185 2.29 4.42 2.45 ;
-        RECT 4.26 2.45 4.42 3.82 ;
-        RECT 4.26 3.82 6.71 3.98 ;
+        RECT 3.88 0.52 4.04 0.57 ;
+        RECT 3.88 0.57 4.44 0.73 ;
+        RECT 3.88 0.73 4.04 0.78 ;
+        RECT 4.28 0.73 4.44 2.29 ;
+        RECT 3.205 2.29 4.44 2.45 ;
+        RECT 4.28 2.45 4.44 3.82 ;
+        RECT 4.28 3.82 6.71 3.98 ;
         RECT 6.55 3.98 6.71 6.21 ;
     END
   END Y_N
@@ -77,9 +77,9 @@ MACRO cssal_and2_1
     SHAPE ABUTMENT ;
     PORT
       LAYER Metal1 ;
-        RECT 3.52 3.46 3.68 3.635 ;
-        RECT 3.495 3.635 3.705 3.925 ;
-        RECT 3.52 3.925 3.68 4.73 ;
+        RECT 3.54 3.46 3.7 3.635 ;
+        RECT 3.515 3.635 3.725 3.925 ;
+        RECT 3.54 3.925 3.7 4.73 ;
       LAYER Metal2 ;
         RECT 0 3.63 7.2 3.93 ;
     END
@@ -90,12 +90,12 @@ MACRO cssal_and2_1
     SHAPE ABUTMENT ;
     PORT
       LAYER Metal1 ;
-        RECT 2.4 0.92 2.56 2.795 ;
-        RECT 2.375 2.795 2.585 3.085 ;
-        RECT 4.64 0.92 4.8 2.795 ;
-        RECT 4.615 2.795 4.825 3.085 ;
-        RECT 3.125 2.795 3.335 3.55 ;
-        RECT 3.865 2.795 4.075 3.55 ;
+        RECT 2.42 0.92 2.58 2.795 ;
+        RECT 2.395 2.795 2.605 3.085 ;
+        RECT 4.66 0.92 4.82 2.795 ;
+        RECT 4.635 2.795 4.845 3.085 ;
+        RECT 3.145 2.795 3.355 3.55 ;
+        RECT 3.885 2.795 4.095 3.55 ;
       LAYER Metal2 ;
         RECT 0 2.79 7.2 3.09 ;
     END
@@ -107,7 +107,11 @@ MACRO cssal_and2_1
     PORT
       LAYER Metal1 ;
         RECT 0.165 1.955 0.375 2.245 ;
-        RECT 0.19 2.245 0.35 6.885 ;
+        RECT 0.19 2.245 0.35 6.675 ;
+        RECT 0.18 6.675 0.44 6.835 ;
+        RECT 6.865 1.955 7.075 2.245 ;
+        RECT 6.89 2.245 7.05 6.675 ;
+        RECT 6.8 6.675 7.06 6.835 ;
       LAYER Metal2 ;
         RECT 0 1.95 7.2 2.25 ;
     END
@@ -131,35 +135,33 @@ MACRO cssal_and2_1
     PORT
       LAYER Metal1 ;
         RECT 0 -0.22 7.2 0.22 ;
-        RECT 3.52 0.22 3.68 1.77 ;
+        RECT 3.54 0.22 3.7 1.77 ;
         RECT 1.99 6.88 2.55 7.34 ;
-        RECT 5.665 6.99 5.825 7.34 ;
+        RECT 5.905 7.04 6.065 7.34 ;
         RECT 0 7.34 7.2 7.78 ;
     END
   END VSS
   OBS
     LAYER Metal1 ;
-      RECT 1.04 5.95 1.2 6.455 ;
-      RECT 1.015 6.455 1.225 6.745 ;
-      RECT 3.49 5.95 3.65 6.455 ;
-      RECT 3.465 6.455 3.675 6.745 ;
-      RECT 4 5.95 4.16 6.455 ;
-      RECT 3.975 6.455 4.185 6.745 ;
-      RECT 5.53 5.95 5.69 6.455 ;
-      RECT 5.505 6.455 5.715 6.745 ;
-      RECT 2.98 5.95 3.14 6.865 ;
-      RECT 2.955 6.865 3.165 7.155 ;
-      RECT 4.51 5.95 4.67 6.865 ;
-      RECT 4.485 6.865 4.695 7.155 ;
-      RECT 5.02 5.95 5.18 6.865 ;
-      RECT 4.995 6.865 5.205 7.155 ;
-      RECT 6.04 5.95 6.2 6.865 ;
-      RECT 6.015 6.865 6.225 7.155 ;
+      RECT 1.015 5.94 1.225 6.37 ;
+      RECT 3.465 5.94 3.675 6.37 ;
+      RECT 4.995 5.94 5.205 6.37 ;
+      RECT 6.015 5.94 6.225 6.37 ;
+      RECT 2.98 5.95 3.14 6.455 ;
+      RECT 2.955 6.455 3.165 6.745 ;
+      RECT 2.98 6.745 3.14 7.155 ;
+      RECT 4 5.95 4.16 6.865 ;
+      RECT 3.975 6.865 4.185 7.155 ;
+      RECT 4.51 5.95 4.67 6.455 ;
+      RECT 4.485 6.455 4.695 6.745 ;
+      RECT 4.51 6.745 4.67 7.155 ;
+      RECT 5.53 5.95 5.69 6.865 ;
+      RECT 5.505 6.865 5.715 7.155 ;
     LAYER Metal2 ;
-      RECT 0.975 6.5 3.715 6.7 ;
-      RECT 3.935 6.5 5.755 6.7 ;
-      RECT 2.915 6.91 4.735 7.11 ;
-      RECT 4.955 6.91 6.265 7.11 ;
+      RECT 0.975 6.03 3.715 6.23 ;
+      RECT 3.925 6.03 6.665 6.23 ;
+      RECT 2.115 6.5 5.935 6.7 ;
+      RECT 3.935 6.91 5.755 7.11 ;
   END
 END cssal_and2_1
 

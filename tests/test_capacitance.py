@@ -191,8 +191,9 @@ def test_metal1_wire_by_hand(tmp_path):
 
 # drawn cells
 
-def test_extracted_and2_misses_on_eval():
+def test_extracted_and2_balances_eval():
     result = capacitance.compare(EXTRACTED / "cssal_and2_1.spice", AND2, "cssal_and2_1")
-    miss = misses(result)[("rising", "EVAL")]
-    assert miss.largest == (1, 1)
-    assert miss.spread > 0.5e-15
+    for set_name in ("rising", "falling"):
+        spread = next(entry for entry in result.spreads if (entry.set, entry.sum) == (set_name, "EVAL"))
+        assert spread.passed
+        assert spread.spread < 0.05e-15

@@ -21,9 +21,8 @@ PORTS = "A A_N B B_N Y Y_N VPC DISCHG EVAL CX VSS"
 N1_RUN_Y = 6.60           # Metal2 levels of N1 and N3
 N3_RUN_Y = 7.01
 RISER_TOP = 7.155         # every N1 and N3 riser ends here
-N1_RUN_PAST = (0.80, 1.20)  # N1 run beyond its left and right vias
+N1_RUN_PAST = (0.60, 1.20)  # N1 run beyond its left and right vias
 A_N_RUN_Y = EVAL_Y        # A_N gates joined above the strips
-A_BRIDGE_Y = 5.12
 TIE_Y = 7.17              # dummy gate contact to VSS
 RAIL_RUN_Y = 6.13         # NY and NY_N vias, just above the contacts
 CX_JOG_Y = 4.80
@@ -133,12 +132,13 @@ def draw(canvas, width):
         poly(canvas, pad, CX_JOG_Y, pad, phase["CX"])
         line_contact(canvas, pad, phase["CX"])
 
-    # A: MN13 and MN5 joined below the pins, the pin on a tail up from the bridge
+    # A: MN13 and MN5 joined under the gap between the strips. Poly any lower
+    # couples to the n-well, which is VPC.
+    a_bridge = PIN_Y + 0.005
     a_x = (x["MN13"] + x["MN5"]) / 2
     for gate in ("MN13", "MN5"):
-        poly(canvas, x[gate], NETWORK_Y - 0.18, x[gate], A_BRIDGE_Y)
-    poly(canvas, x["MN13"], A_BRIDGE_Y, x["MN5"], A_BRIDGE_Y)
-    poly(canvas, a_x, A_BRIDGE_Y, a_x, PIN_Y)
+        poly(canvas, x[gate], NETWORK_Y - 0.18, x[gate], a_bridge)
+    poly(canvas, x["MN13"], a_bridge, x["MN5"], a_bridge)
     input_pin(canvas, "A", a_x, PIN_Y)
 
     # A_N: MN9 and MN12 joined above the strips, the pin under MN12

@@ -160,7 +160,7 @@ MACRO cssal_and2_1
     LAYER Metal2 ;
       RECT 0.975 6.03 3.715 6.23 ;
       RECT 3.925 6.03 6.665 6.23 ;
-      RECT 2.115 6.5 5.935 6.7 ;
+      RECT 2.315 6.5 5.935 6.7 ;
       RECT 3.935 6.91 5.755 7.11 ;
   END
 END cssal_and2_1

@@ -53,11 +53,36 @@ The AND network is not symmetric under the exchange of the rails, so
     Y | CX | NY | B_N | N4 | EVAL | X | B | N1 | A_N | NY | A | N3
     N1 | A | NY_N | A_N | N3 | VSS | NY_N | CX | Y_N
 
-NY, NY_N, N1 and N3 each appear twice and are joined by Metal2 runs above the
-strips on two levels. MN8 stands on X as in the buffer, and its gate is one
-poly with the EVAL device MN11. The two A gates meet under the gap between the
-strips, and the two A_N gates join in a wider loop below them. The dummy MN14
-takes its gate up to the VSS rail.
+The strips are not mirror images, but their outer ends are: Y | CX | NY | B_N
+on the left faces Y_N | CX | NY_N | VSS on the right, and the output stage is
+centred between the Y and Y_N columns, 0.02 um right of the cell centre. The
+inner part, from MN6 to the dummy MN14, is a mirror image about the middle of
+the gap between the strips when N1 and N3, and NY and NY_N, are exchanged.
+Only the gates of MN6 (B) and MN14 (VSS) differ there, so N1 and N3 each have
+one shared and one end diffusion of the same size.
+
+MN8 stands on X as in the buffer, and its gate is one poly with MN11. EVAL
+runs on that poly to a riser at the left edge, and a twin riser with its own
+poly stub stands at the right edge, each 3.35 um from the centre of the output
+stage, so Y and Y_N run beside the same EVAL metal. The CX gates step in to
+their line as mirror images.
+
+NY and NY_N are joined by Metal2 runs of the same length (2.74 um) on a track
+just above the contacts. N1 and N3 use two tracks above that, N1 at 6.60 um
+and N3 at 7.01 um, and all four of their risers end at the same height. The
+N1 run reaches 0.60 um left and 1.20 um right of its vias, so that it lies
+between the N3 run and the NY and NY_N runs. Without it, N3 coupled 0.15 fF to
+NY_N and 0.03 fF to NY. These two lengths were set with the rails deck and the
+energy bench.
+
+A is joined by a poly bridge under the gap between the strips, on the pin row,
+and A_N by a poly run above the strips, which passes under the N1 and N3
+risers. Poly below the pin row couples to the n-well, which is VPC: with the
+bridge at 5.12 um, A coupled 87 aF to VPC against 21 aF for A_N, and every
+vector with A high drew about 0.09 fJ more from VPC at 1.25 MHz. The A_N run is the longer
+of the two, so A and A_N differ in GatPoly (0.42 against 0.63 um2), which the
+rails deck reports. The dummy MN14 takes its gate up to a contact under the
+VSS rail, to the right of the gate to clear the N3 riser.
 
 The XOR network (NY-A-N1, NY_N-A_N-N1, NY-A_N-N1_N, NY_N-A-N1_N, N1-B-X,
 N1_N-B_N-X) maps onto itself when the rails, N1 and N1_N, and B and B_N are
@@ -156,10 +181,11 @@ Cell                Pair         Wiring (fF)    Mismatch
 ``cssal_mux2_1``    S / S_N      0.77 / 0.94    18.7%
 ==================  ===========  =============  =========
 
-The buffer, drawn as a mirror image, is close. The AND2 is not: its EVAL riser
-runs beside Y only, its A_N loop is longer than the A bridge, and the Metal2
-runs differ in length. The AND2 layout has to be balanced before its rails rows
-can pass.
+The buffer, drawn as a mirror image, is close. The AND2 figures are those of
+its first layout, whose EVAL riser ran beside Y only, whose A_N loop was longer
+than the A bridge and whose Metal2 runs differed in length. It has been redrawn
+since, as described under Networks, and its balance is now given by the rails
+deck.
 
 In the XOR the output rails are as close as in the buffer, because the network
 strip is a mirror image. Its internal nodes are not: the upper Metal2 level

@@ -116,7 +116,8 @@ def draw(canvas, width):
 
     # N1 and N3 on the two upper levels, every riser up to the same height.
     # The N1 run reaches past its vias so that it screens the N3 run from the
-    # NY and NY_N runs; the lengths past the vias were set with the rails deck.
+    # NY and NY_N runs. The lengths past the vias were set with the rails deck
+    # and the energy bench.
     for net, level, (left, right) in (("N1", N1_RUN_Y, N1_RUN_PAST), ("N3", N3_RUN_Y, (0.0, 0.0))):
         ends = [x[f"{net}_1"], x[f"{net}_2"]]
         for end in ends:

@@ -151,51 +151,43 @@ LEF and originality checks, and the static-mode logic check at tt and ss, all
 in ``signoff run``. The function test passes every input vector on all four
 extracted cells; the levels it prints are in the CI log.
 
-Balance so far
---------------
+Balance
+-------
 
-The rail-balance deck is not built yet. As a first look, the coupling
-capacitances that ``signoff extract`` writes into ``build/extracted/CELL.spice``
-were summed per net (device capacitances are not in that sum).
+The rail-balance deck, the branch-symmetry check and the energy-balance bench
+judge every cell in ``signoff run`` (``doc/checks.rst`` and
+``doc/results.rst``). The AND is the one cell mended so far. Its first layout
+passed DRC and LVS, but its EVAL riser ran beside Y only, its A_N loop was
+longer than the A bridge and its Metal2 runs differed in length. It was
+redrawn as described under Networks, with the network and the schematic
+unchanged.
 
-==================  ===========  =============  =========
-Cell                Pair         Wiring (fF)    Mismatch
-==================  ===========  =============  =========
-``cssal_buf_1``     Y / Y_N      2.30 / 2.31    0.6%
-``cssal_buf_1``     A / A_N      0.17 / 0.17    0.0%
-``cssal_and2_1``    Y / Y_N      2.46 / 2.02    17.5%
-``cssal_and2_1``    NY / NY_N    0.80 / 0.90    11.3%
-``cssal_and2_1``    A / A_N      0.33 / 0.53    38.4%
-``cssal_and2_1``    B / B_N      0.16 / 0.19    14.5%
-``cssal_xor2_1``    Y / Y_N      2.38 / 2.39    0.6%
-``cssal_xor2_1``    NY / NY_N    0.69 / 0.83    17.0%
-``cssal_xor2_1``    N1 / N1_N    1.18 / 1.37    13.8%
-``cssal_xor2_1``    A / A_N      0.70 / 0.95    26.2%
-``cssal_xor2_1``    B / B_N      0.22 / 0.22    0.0%
-``cssal_mux2_1``    Y / Y_N      2.43 / 2.44    0.5%
-``cssal_mux2_1``    NY / NY_N    0.46 / 0.46    0.0%
-``cssal_mux2_1``    N1 / N1_N    0.01 / 0.01    0.0%
-``cssal_mux2_1``    N2 / N2_N    0.01 / 0.01    0.0%
-``cssal_mux2_1``    A / A_N      0.24 / 0.24    0.0%
-``cssal_mux2_1``    B / B_N      0.27 / 0.27    0.0%
-``cssal_mux2_1``    S / S_N      0.77 / 0.94    18.7%
-==================  ===========  =============  =========
+===============================  ===================================  ===================================
+``cssal_and2_1`` at tt           first layout                         redrawn
+===============================  ===================================  ===================================
+width                            15 sites, 7.20 um                    15 sites, 7.20 um
+deck, largest spread             14.55%, rising total, AB=11 vs 00    0.92%, rising total, AB=11 vs 10
+deck, layers over limit          3 (A/A_N GatPoly, NY/NY_N M1, M2)    1 (A/A_N GatPoly)
+NED 1.25 / 12.5 / 125 MHz        13.59 / 12.55 / 18.02%               0.65 / 0.63 / 10.84%
+===============================  ===================================  ===================================
 
-The buffer, drawn as a mirror image, is close. The AND2 figures are those of
-its first layout, whose EVAL riser ran beside Y only, whose A_N loop was longer
-than the A bridge and whose Metal2 runs differed in length. It has been redrawn
-since, as described under Networks, and its balance is now given by the rails
-deck.
+The first column comes from ``signoff run`` on the first layout, the second
+from ``python3 -m obrail.rails cssal_and2_1`` and ``python3 -m obrail.energy
+cssal_and2_1`` on the redrawn one. Two rows still miss. At 125 MHz the energy
+follows the previous vector, and the 0.62 fF between the N1 and N3 runs
+accounts for most of it: with that capacitor taken out of a copy of the
+extracted netlist the bench gives 8.05%. A/A_N still differ in GatPoly
+(0.42 against 0.63 um2), because A_N is joined above the strips and A on the
+pin row, and A poly any lower would couple to the n-well, which is VPC.
 
 In the XOR the output rails are as close as in the buffer, because the network
 strip is a mirror image. Its internal nodes are not: the upper Metal2 level
 passes over the source of MN8 and near the VSS rail, so N1_N couples 0.31 fF to
 VSS against 0.08 fF for N1, and the NY_N hop shows the same effect. The A_N loop
 runs under the VPC contact of the n-well tap and couples 0.40 fF to VPC, against
-0.14 fF for the A bar. Both have to be mended before the XOR's rails rows can
-pass.
+0.14 fF for the A bar. Both have to be mended before the XOR's rails and NED
+rows can pass.
 
 The MUX2 network is a mirror image with no crossing, and every network pair
-matches to the printed digit. Its select pair does not: S is a poly run with
-one pin on the centre line, while S_N has a pin on each gate joined on Metal1,
-so S_N carries 0.18 fF more wiring than S.
+matches in the deck. Its select pair does not: S is a poly run with one pin on
+the centre line, while S_N has a pin on each gate joined on Metal1.

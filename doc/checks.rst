@@ -65,16 +65,18 @@ deck (the ``rails_*`` benches, reports in ``build/rails/``).
 Cell               cap (%)     layers     where the largest miss is
 =================  ==========  =========  ==========================================================
 ``cssal_buf_1``    1.27        0          rising set to DISCHG, 660.5 aF (A=0) against 618.9 aF (A=1)
-``cssal_and2_1``   14.55       3          rising total, 5.56 fF (AB=11) against 4.75 fF (AB=00)
+``cssal_and2_1``   0.92        1          rising total, 5.82 fF (AB=11) against 5.77 fF (AB=10)
 ``cssal_xor2_1``   9.72        4          rising total, 5.85 fF (AB=11) against 5.28 fF (AB=00)
 ``cssal_mux2_1``   1.52        2          rising set to the active S rail, 68.8 aF against 5.1 aF
 =================  ==========  =========  ==========================================================
 
 Every cell has equal cut counts on every named pair except the MUX2, whose S
-has one contact and S_N two. In the AND the rising set's coupling to EVAL is
-0.63 fF at AB=11 and 0.04 fF at the other vectors, because the EVAL riser runs
-beside Y only. In the XOR the spread comes from N1 and N1_N, which cross the
-cell on two Metal2 levels. The buffer, a mirror image but for the
+has one contact and S_N two. The AND's first layout measured 14.55%, with the
+rising set coupled 0.63 fF to EVAL at AB=11 and 0.04 fF in the other vectors,
+because its EVAL riser ran beside Y only. Redrawn with a twin riser and Metal2
+runs of equal length, it passes the capacitance row and misses only on the
+GatPoly of A and A_N (``doc/cells.rst``). In the XOR the spread comes from N1
+and N1_N, which cross the cell on two Metal2 levels. The buffer, a mirror image but for the
 cross-coupling of the output stage, misses the 1% limit by its coupling to
 DISCHG. The junction part of every set is the same in every vector in all four
 cells, so the spreads come from the wiring. Each miss stands on
@@ -106,7 +108,7 @@ AND, DISCHG to Y / Y_N          625.1 / 666.9    358.3 / 383.6
 AND, VPC to A / A_N             4.5 / 122.7      4.9 / 122.5
 ==============================  ===============  ===============
 
-These figures come from one run of the test on the cells as committed.
+These figures come from one run of the test on the AND's first layout, before it was redrawn; the test runs on the cells as committed in every CI run.
 
 Known limits, each kept as a test case:
 

@@ -58,7 +58,7 @@ First review
      - Input and control lines carry data-dependent energy (3.2% NED against 0.05% on VPC).
      - serious
      - Report the lines apart and the NED of all lines; one run driven by a real buffer.
-     - The bench reports control and input energies apart and prints ``ned_total`` (2.09% for the buffer and 12.25% for the AND at 1.25 MHz). Driven by real ``cssal_buf_1`` stages, the extracted AND's NED at 12.5 MHz is 12.84% against 12.55% with ideal sources (``doc/results.rst``).
+     - The bench reports control and input energies apart and prints ``ned_total`` (2.09% for the buffer and 12.25% for the AND at 1.25 MHz). Driven by real ``cssal_buf_1`` stages, the redrawn AND's NED at 12.5 MHz is 0.60% against 0.63% with ideal sources (``doc/results.rst``).
    * - R9
      - ngspice stopped with "Timestep too small" and exited 0, and the short vectors read as zero energy.
      - serious
@@ -146,7 +146,7 @@ branch-symmetry check on the extracted buffer and AND.
      - Comparing each net with its complement partner misses the AND's Y_N coupling to A (9.78 aF) against A_N (21.02 aF) and fails a harmless NY to X coupling.
      - serious
      - The deck sums the rising and falling sets' totals and their coupling to every moving line, vector by vector.
-     - ``obrail/capacitance.py`` does so, and ``tests/test_capacitance.py`` catches the A against A_N case (9.78 aF at AB=10 against 21.02 aF at AB=00). The NY to X coupling is not harmless under the set rule, because NY rises with Y at AB=11; that case stays in the tests as a listed miss. On the extracted AND the deck measures 14.55%.
+     - ``obrail/capacitance.py`` does so, and ``tests/test_capacitance.py`` catches the A against A_N case (9.78 aF at AB=10 against 21.02 aF at AB=00). The NY to X coupling is not harmless under the set rule, because NY rises with Y at AB=11; that case stays in the tests as a listed miss. On the AND's first layout the deck measured 14.55%; redrawn, it measures 0.92%.
    * - C3
      - Requiring Magic and klayout-pex to agree on the sense of every mismatch fails balanced pairs.
      - serious

@@ -63,18 +63,20 @@ phase before them.
 ==========================  ==================  ==================
 Figure                      ideal sources       driven by buffers
 ==========================  ==================  ==================
-VPC NED (%)                 12.55               12.84
-VPC NSD (%)                 5.70                5.83
-Emin (fJ)                   6.329 (01 -> 00)    6.285 (01 -> 00)
-Emax (fJ)                   7.237 (10 -> 11)    7.211 (00 -> 11)
+VPC NED (%)                 0.63                0.60
+VPC NSD (%)                 0.23                0.22
+Emin (fJ)                   7.539 (10 -> 10)    7.517 (11 -> 10)
+Emax (fJ)                   7.586 (10 -> 11)    7.562 (10 -> 11)
 lowest high level (% VDD)   99.95               99.95
 ==========================  ==================  ==================
 
-Each transition takes 0.03 to 0.04 fJ less from the AND's VPC when it is
-driven, and the grouping of the energies stays the same, so the imbalance is
-the AND's own. The buffers' VPC takes 8.39 to 8.62 fJ a transition (NED
-2.73%), and all lines of the driven run together have an NED of 3.96%. These
-figures come from one run of the command on the cells as committed.
+Driven, the AND takes about 0.02 fJ less from its VPC a transition, and its
+NED stays under 1%. The buffers' VPC takes 8.43 to 8.65 fJ a transition (NED
+2.51%), and all lines of the driven run together have an NED of 2.55%. These
+figures come from one run of the command on the redrawn AND. On the AND's
+first layout the same run gave 12.84% driven against 12.55% with ideal
+sources, with the same grouping of energies, so that imbalance was the AND's
+own.
 
 ``make plots`` draws the power-clock current of every cell over the whole
 walk at each rate, with the cycles of the worst and best transitions marked,

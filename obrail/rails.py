@@ -54,7 +54,8 @@ def main(argv: Sequence[str] | None = None) -> int:
     netlist = arguments.netlist or Path(os.environ.get("SIGNOFF_NETLIST") or
                                         ROOT / "build" / "extracted" / f"{cell}.spice")
     report = arguments.report or ROOT / "build" / "rails" / f"{cell}.txt"
-    work = report.parent / cell
+    # signoff runs a bench at each corner at once, so each run needs its own LVS folder
+    work = Path(os.environ["SIGNOFF_DIR"]) / "rails" if os.environ.get("SIGNOFF_DIR") else report.parent / cell
 
     try:
         figures, lines = run(cell, gds, schematic, netlist, work)

@@ -243,7 +243,9 @@ def main(argv: Sequence[str] | None = None) -> int:
         for path in (gds, schematic):
             if not path.is_file():
                 raise SymmetryError(f"{path} not found")
-        lvsdb = geometry.run_lvs(gds, schematic, cell, report.parent / cell)
+        # signoff runs a bench at each corner at once, so each run needs its own LVS folder
+        work = Path(os.environ["SIGNOFF_DIR"]) / "symmetry" if os.environ.get("SIGNOFF_DIR") else report.parent / cell
+        lvsdb = geometry.run_lvs(gds, schematic, cell, work)
         devices = layout_devices(lvsdb, cell)
         same_devices(devices, netlist, cell)
         result = check(devices, cell)

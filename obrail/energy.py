@@ -573,28 +573,9 @@ def main(argv: Sequence[str] | None = None) -> int:
         return 2
 
     # A failed run voids the bench, so its figures go to the report only.
-    report.parent.mkdir(parents=True, exist_ok=True)
-    report.write_text("\n".join(report_lines(result, figures)) + "\n")
-    if result.failures:
-        for label, error in result.failures.items():
-            print(f"energy-balance bench failed on {cell} at {label}: {error}", file=sys.stderr)
-        print(f"report in {report}", file=sys.stderr)
-        return 2
-
-    for name, value in figures.items():
-        print(f"{name} = {value:.6g}")
-    print(f"report in {report}")
-
-    verdict = 0
-    if arguments.ned_limit is not None:
-        for rate, run in result.runs.items():
-            if run.ned() > arguments.ned_limit:
-                lowest, highest = run.extremes()
-                print(f"NED at {RATES[rate] / 1e6:g} MHz is {run.ned():.4g}%, over the limit of "
-                      f"{arguments.ned_limit:g}%; worst transition {run.outlier()} (farthest from the mean), "
-                      f"lowest {lowest}, highest {highest}")
-                verdict = 1
-    return verdict
+    checked = [(f"at {RATES[rate] / 1e6:g} MHz", run) for rate, run in result.runs.items()]
+    return finish(cell, report, report_lines(result, figures), result.failures, figures, checked,
+                  arguments.ned_limit)
 
 
 def main_driven(arguments: argparse.Namespace, corner: Corner, netlist: Path) -> int:
@@ -612,11 +593,20 @@ def main_driven(arguments: argparse.Namespace, corner: Corner, netlist: Path) ->
         print(f"driven run failed on {cell}: {error}", file=sys.stderr)
         return 2
 
+    checked = [(f"of the {label} run at {RATES[rate] / 1e6:g} MHz", run)
+               for label, run in (("ideal sources", result.ideal), ("driven", result.driven))]
+    return finish(cell, report, driven_lines(result, figures), result.failures, figures, checked,
+                  arguments.ned_limit)
+
+
+def finish(cell: str, report: Path, lines: Sequence[str], failures: Mapping[str, str],
+           figures: Mapping[str, float], checked: Sequence[tuple[str, "RateRun"]], limit: float | None) -> int:
+    """Write the report, print the figures and hold each checked run to the NED limit."""
     report.parent.mkdir(parents=True, exist_ok=True)
-    report.write_text("\n".join(driven_lines(result, figures)) + "\n")
-    if result.failures:
-        for label, error in result.failures.items():
-            print(f"driven run failed on {cell} at {label}: {error}", file=sys.stderr)
+    report.write_text("\n".join(lines) + "\n")
+    if failures:
+        for label, error in failures.items():
+            print(f"energy-balance bench failed on {cell} at {label}: {error}", file=sys.stderr)
         print(f"report in {report}", file=sys.stderr)
         return 2
 
@@ -625,16 +615,13 @@ def main_driven(arguments: argparse.Namespace, corner: Corner, netlist: Path) ->
     print(f"report in {report}")
 
     verdict = 0
-    if arguments.ned_limit is not None:
-        for label, run in (("ideal sources", result.ideal), ("driven", result.driven)):
-            if run.ned() > arguments.ned_limit:
-                lowest, highest = run.extremes()
-                print(f"NED of the {label} run at {RATES[rate] / 1e6:g} MHz is {run.ned():.4g}%, over the limit "
-                      f"of {arguments.ned_limit:g}%; worst transition {run.outlier()} (farthest from the mean), "
-                      f"lowest {lowest}, highest {highest}")
-                verdict = 1
+    for label, run in checked if limit is not None else ():
+        if run.ned() > limit:
+            lowest, highest = run.extremes()
+            print(f"NED {label} is {run.ned():.4g}%, over the limit of {limit:g}%; worst transition "
+                  f"{run.outlier()} (farthest from the mean), lowest {lowest}, highest {highest}")
+            verdict = 1
     return verdict
-
 
 if __name__ == "__main__":
     sys.exit(main())

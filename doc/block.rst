@@ -59,4 +59,5 @@ the X contacts of ``cssal_mux2_1`` in the top row, which lies 0.39 um above
 the S pin, with the CX line below it. Moving that run 0.3 um higher kept the
 cell clean in DRC and LVS, but the flow on it had not finished after five and
 a half minutes, so the change was not kept. The router's time is still to be
-understood.
+understood. With the AND redrawn (``doc/cells.rst``) the flow took 91 s and
+98 s in the two last CI runs.

@@ -2,44 +2,42 @@ CI times
 ========
 
 ``.ci/run`` checks that the tools are on the machine, prints the open list,
-runs ``make test`` and then ``make``. ``make`` characterises the cells and
-writes the Verilog models before its last step, the whole ``signoff run``.
-The figures below come from two runs of ``.ci/run`` on the four central cells,
-each in a fresh clone with an empty HOME and a copy of the shared folder
-beside it, on this machine (8 cores of an Intel Xeon at 2.0 GHz). One run was
-held to two cores with ``taskset -c 0,1`` and the other to the remaining six,
-and both ran at the same time. The Python packages were already installed, so
-the set-up line is pip finding them.
+runs ``make test`` and then ``make``. ``make`` characterises the cells, writes
+the Verilog models and routes the block before its last step, the whole
+``signoff run``. The figures below come from two runs of ``.ci/run``, each in
+a fresh clone with an empty HOME and a copy of the shared folder beside it, on
+this machine (8 cores of an Intel Xeon at 2.0 GHz). One run was held to two
+cores with ``taskset -c 0,1`` and the other to the remaining six, and both ran
+at the same time. The Python packages were already installed, so their lines
+are pip finding them, but the klayout-pex environment was built afresh in
+each run.
 
-=====================================  =========  =========
-Step                                   2 cores    6 cores
-=====================================  =========  =========
-``make test`` (set-up, views,          109 s      102 s
+==============================================  ==========  ==========
+Step                                            2 cores     6 cores
+==============================================  ==========  ==========
+``make test`` (set-up, klayout-pex, views,      280 s       270 s
 extraction and pytest)
-of which ``pytest`` (123 tests)        100 s      95 s
-``make``: characterisation, both       256 s      87 s
-corners of the four cells
-``make``: ``signoff run``, whole       about 60 s about 20 s
-``make``, total                        320 s      109 s
-``.ci/run``, total                     430 s      211 s
-=====================================  =========  =========
+of which ``pytest`` (380 tests, 12 listed       216 s       216 s
+misses)
+characterisation, both corners, four cells      275 s       99 s
+routed block (OpenROAD and the GDS)             98 s        91 s
+``signoff run``, whole                          677 s       283 s
+``.ci/run``, total                              1332 s      745 s
+==============================================  ==========  ==========
 
-The tests run one after another, so they gain little from more cores. Most of
-their time is the adiabatic function test, which walks every input transition
-of each extracted cell (4 for the buffer, 16 for the AND and XOR, 64 for the
-MUX2) at a step of T/2000, and the balanced-network search, which takes about
-4 s for the MUX2.
+The tests run one after another, so they gain nothing from more cores. Most of
+their time goes to the function test, which walks every input transition of
+each extracted cell, to the energy bench's own tests and driven run, and to
+the runs of the kit's LVS and klayout-pex.
 
-Characterisation is 32 ngspice sessions of one thread each, one for each arc
-and corner, with the longest first. It fits the plan's 5 minutes on two cores
-with little to spare, so a larger library will need a coarser grid or fewer
-corners per CI run. On its own, with nothing else on the machine, it took
-276 s on two cores and 84 s on eight.
+Inside the sign-off run on two cores the spec check took 591 s, most of it the
+energy benches (three rates at each corner and the half-step reruns at tt),
+with the rail-balance deck and the symmetry check about 10 s a cell. The arcs
+check took 186 s, the faults 84 s, logic 78 s and DRC 40 s. On its own, with
+nothing else on the machine, the characterisation took 276 s on two cores and
+84 s on eight.
 
-Inside the sign-off run on two cores, the arcs check took 57 s, the static
-logic check 47 s, abutment 45 s and DRC 29 s, mostly at the same time. LVS,
-extraction, Liberty reading and the two LVS faults took a few seconds each.
+The detailed router's time varies: the block took between 91 s and eight and
+a half minutes in the runs made here (``doc/block.rst``).
 
-The plan gives CI 60 minutes on two cores. The four central cells with their
-Liberty files take about seven minutes, with no energy benches or routed
-block yet.
+The plan gives CI 60 minutes on two cores; a whole run takes about 22.

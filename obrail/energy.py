@@ -468,12 +468,16 @@ def report_lines(result: Result, figures: Mapping[str, float]) -> list[str]:
         lines += rate_lines(run, corner.vdd, run_label(rate, 1))
     for rate, run in result.half_step.items():
         lines += rate_lines(run, corner.vdd, run_label(rate, 2))
-    for label, error in result.failures.items():
+    return lines + closing_lines(result.failures, f"all runs of the cell took {result.seconds:.1f} s", figures)
+
+
+def closing_lines(failures: Mapping[str, str], timing: str, figures: Mapping[str, float]) -> list[str]:
+    """Failed runs, the time taken and the figures, at the end of a report."""
+    lines = []
+    for label, error in failures.items():
         lines += [f"{label}: FAILED, {error}", ""]
-    lines += [f"all runs of the cell took {result.seconds:.1f} s", "",
-              "Figures" + (" of the runs that finished, not valid as a whole" if result.failures else ""), ""]
-    lines += [f"{name} = {value:.6g}" for name, value in figures.items()]
-    return lines
+    lines += [timing, "", "Figures" + (" of the runs that finished, not valid as a whole" if failures else ""), ""]
+    return lines + [f"{name} = {value:.6g}" for name, value in figures.items()]
 
 
 def spread_line(label: str, names: Sequence[str], values: np.ndarray) -> str:
@@ -521,12 +525,7 @@ def driven_lines(result: DrivenResult, figures: Mapping[str, float]) -> list[str
                   f"driven: ngspice integral against the trapezoid sum: {run.integ_error:.2g}% at most, "
                   f"lowest high level in hold {100 * run.highs.min() / corner.vdd:.3f}% of VDD"]
     lines.append("")
-    for label, error in result.failures.items():
-        lines += [f"{label}: FAILED, {error}", ""]
-    lines += [f"both runs took {result.seconds:.1f} s", "",
-              "Figures" + (" of the runs that finished, not valid as a whole" if result.failures else ""), ""]
-    lines += [f"{name} = {value:.6g}" for name, value in figures.items()]
-    return lines
+    return lines + closing_lines(result.failures, f"both runs took {result.seconds:.1f} s", figures)
 
 
 def main(argv: Sequence[str] | None = None) -> int:

@@ -1,5 +1,4 @@
 import itertools
-import re
 import math
 from pathlib import Path
 
@@ -7,6 +6,7 @@ import numpy as np
 import pytest
 
 from obrail import energy, function, ngspice, phases
+from sources import parse_sources
 
 ROOT = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases"
@@ -296,15 +296,6 @@ def test_outlier_is_the_transition_farthest_from_the_mean(energies, expected):
 
 # driven run
 
-def pwl_table(text):
-    text = text.replace("\n+", " ")
-    table = {}
-    for match in re.finditer(r"^V(\S+) (\S+) 0 PWL\(([^)]*)\)", text, re.MULTILINE):
-        numbers = [float(field) for field in match.group(3).split()]
-        table[match.group(2)] = (np.array(numbers[0::2]), np.array(numbers[1::2]))
-    return table
-
-
 def level(table, node, times):
     return np.interp(times, *table[node])
 
@@ -313,8 +304,8 @@ def test_driven_deck_has_both_buffers_a_phase_ahead():
     walk = energy.sequence("cssal_and2_1")
     stop = len(walk) * PERIOD
     deck = energy.driven_circuit("cssal_and2_1", PERIOD, VDD, walk)
-    table = pwl_table(deck)
-    ideal = pwl_table(energy.circuit("cssal_and2_1", PERIOD, VDD, walk))
+    table = parse_sources(deck)
+    ideal = parse_sources(energy.circuit("cssal_and2_1", PERIOD, VDD, walk))
 
     # a buffer on each input pair, and no source on the cell's inputs
     buffers = [line.split() for line in deck.splitlines() if line.startswith("XDRIVE")]

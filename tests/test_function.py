@@ -1,11 +1,11 @@
 import itertools
-import re
 from pathlib import Path
 
 import numpy as np
 import pytest
 
 from obrail import function, ngspice, phases
+from sources import parse_sources
 
 ROOT = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases"
@@ -163,15 +163,6 @@ def test_hold_window():
 
 
 # PWL sources
-
-def parse_sources(text):
-    text = text.replace("\n+", " ")
-    table = {}
-    for match in re.finditer(r"^V(\S+) (\S+) 0 PWL\(([^)]*)\)", text, re.MULTILINE):
-        numbers = [float(field) for field in match.group(3).split()]
-        table[match.group(2)] = (np.array(numbers[0::2]), np.array(numbers[1::2]))
-    return table
-
 
 def test_pwl_against_hand_values():
     # two buffer cycles at 80 ns: A=1 then A=0

@@ -27,7 +27,7 @@ tap_height             0.30    substrate tap Activ, centred on each edge
 tap_psd_height         0.36    pSD over each substrate tap
 tap_psd_overhang       0.07    pSD beyond the cell sides, over the tap ends
 nwell_bottom           2.30    lower edge of the n-well band
-nwell_top              5.26    upper edge of the n-well band
+nwell_top              4.55    upper edge of the n-well band
 phase_width            0.30    width of each phase line
 phase_pitch            0.84    pitch of the phase lines
 phase_first            2.10    centre of the lowest phase line
@@ -59,13 +59,22 @@ the PMOS bodies follow it. There is no DC supply in a cell.
 N-well and pSD
 --------------
 
-The band is placed symmetrically about the middle of the cell, so a cell and
-its vertical mirror image have the same well and can stand side by side. The
-band edges keep 1.0 um or more from the cell edges, which leaves 4.6 um of
-p-well between the wells of two stacked rows against the 1.8 um of NW.b1.
-Inside a cell the band is set by the output stage: the PMOS Activ starts
-0.31 um above the lower edge (NW.c) and the NMOS hold pair ends 0.51 um below
-it, more than NW.d asks.
+Inside a cell the band is set by the output stage. The PMOS Activ starts
+0.31 um above the lower edge (NW.c), the NMOS hold pair ends 0.51 um below it,
+more than NW.d asks, and the upper edge encloses the n-well tap by 0.24 um
+(NW.e) and no more. The band used to reach 5.26 um. It was cut back because
+input poly near the well couples to VPC, and that coupling costs power-clock
+energy on every vector where the input is high (1.44 fJ per fF in
+cssal_and2_1 at 1.25 MHz), so an input pair whose halves sit at different
+distances from the well shows in the NED. The rail-balance deck does not
+measure that coupling (Balance checks, "Rail-balance deck").
+
+The band is therefore not symmetric about the middle of the cell. A cell and
+its vertical mirror image can still stand side by side, because their bands
+overlap from 3.01 to 4.55 um and merge, as the abutment check shows for every
+pair. The band edges keep 2.3 um or more from the cell edges, which leaves
+4.6 um or more of p-well between the wells of two stacked rows against the
+1.8 um of NW.b1.
 
 The pSD over the PMOS devices is drawn by each cell. It encloses P+ Activ by
 0.18 um (pSD.c) and every PFET gate by 0.30 um (pSD.i).

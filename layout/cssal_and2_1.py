@@ -2,11 +2,11 @@
 
 The network is one row of two diffusion strips under the upper VSS rail:
 
-    Y | CX | NY | B_N | N4 | EVAL | X | B | N1 | A_N | NY | A | N3
-    N1 | A | NY_N | A_N | N3 | VSS | NY_N | CX | Y_N
+    Y | CX | NY | B_N | N4 | EVAL | X | B | N1 | A_N | NY | A | N3 | A_N | NY_N | A | N1
+    N3 | VSS | NY_N | CX | Y_N
 
-MN8 stands on X and reaches the rail. NY, N1, N3 and NY_N each appear twice
-and are joined by Metal2 runs above the strips.
+MN8 stands on X and reaches the rail. NY, N1, N3 and NY_N each appear twice.
+The A and A_N gates alternate, so that their joins are equal.
 """
 
 from . import latch
@@ -18,13 +18,13 @@ SITES = 15
 PORTS = "A A_N B B_N Y Y_N VPC DISCHG EVAL CX VSS"
 
 # rows (um)
-N1_RUN_Y = 6.60           # Metal2 levels of N1 and N3
-N3_RUN_Y = 7.01
-RISER_TOP = 7.155         # every N1 and N3 riser ends here
-N1_RUN_PAST = (0.60, 1.20)  # N1 run beyond its left and right vias
-A_N_RUN_Y = EVAL_Y        # A_N gates joined above the strips
+N1_VIA_Y = 6.50
+N1_RUN_Y = 7.35           # over the VSS rail
+N3_RUN_Y = 6.94
+A_N_RUN_Y = EVAL_Y        # A_N joined above the strip
+A_BAR_Y = 5.405           # A joined below it, as far from the strip
 TIE_Y = 7.17              # dummy gate contact to VSS
-RAIL_RUN_Y = 6.13         # NY and NY_N vias, just above the contacts
+RAIL_RUN_Y = 6.09         # NY and NY_N vias, just above the contacts
 CX_JOG_Y = 4.80
 
 LEFT = 0.46               # Activ edge of the first strip
@@ -39,16 +39,22 @@ EVAL_STUB_X = 2.58
 
 # NY and NY_N runs on the contact row, equal in length
 RAIL_RUN = 2.74
-NY_N_RUN_LEFT = 3.925
+NY_N_RUN_LEFT = 4.06
+
+# N1 and N3 runs, set with the rails deck and the energy bench (um)
+N1_RUN_PAST = 0.55        # N1 over the rail, beyond its left via
+N1_SPUR = 0.925           # N1 over the NY_N run, left of its right via
+N3_RUN_PAST = 0.10        # N3 beyond its left riser
+A_PIN_PAST = 0.105        # A pin beyond MN5
 
 
 # left to right: each gate or contact and its distance from the one before
 ROW = (
     ("Y", LEFT + 0.15), ("MN3", PITCH), ("NY_1", PITCH), ("MN10", PITCH),
     ("MN11", PLAIN), ("MN6", FOOT_REGION), ("N1_1", PITCH), ("MN9", PITCH),
-    ("NY_2", PITCH), ("MN13", PITCH), ("N3_1", PITCH),
-    ("N1_2", 0.15 + 0.21 + 0.15), ("MN5", PITCH), ("NY_N_1", PITCH),
-    ("MN12", PITCH), ("N3_2", PITCH), ("MN14", PITCH), ("NY_N_2", PITCH),
+    ("NY_2", PITCH), ("MN13", PITCH), ("N3_1", PITCH), ("MN12", PITCH),
+    ("NY_N_1", PITCH), ("MN5", PITCH), ("N1_2", PITCH),
+    ("N3_2", 0.15 + 0.21 + 0.15), ("MN14", PITCH), ("NY_N_2", PITCH),
     ("MN4", PITCH), ("Y_N", PITCH),
 )
 
@@ -75,12 +81,12 @@ def draw(canvas, width):
     latch.draw(canvas, c, x["Y"], x["Y_N"])
 
     # the two strips
-    first = ["MN3", "MN10", "MN11", "MN6", "MN9", "MN13"]
-    second = ["MN5", "MN12", "MN14", "MN4"]
-    contacts = ["Y", "NY_1", "N1_1", "NY_2", "N3_1"]
+    first = ["MN3", "MN10", "MN11", "MN6", "MN9", "MN13", "MN12", "MN5"]
+    second = ["MN14", "MN4"]
+    contacts = ["Y", "NY_1", "N1_1", "NY_2", "N3_1", "NY_N_1", "N1_2"]
     cy = strip(canvas, NETWORK_Y, [(x[g], 0.5) for g in first], [x[n] for n in contacts])
     cy.update(strip(canvas, NETWORK_Y, [(x[g], 0.5) for g in second],
-                    [x[n] for n in ("N1_2", "NY_N_1", "N3_2", "NY_N_2", "Y_N")]))
+                    [x[n] for n in ("N3_2", "NY_N_2", "Y_N")]))
     contact_y = cy[x["Y"]]
 
     # MN8 on X, up to the VSS rail
@@ -114,17 +120,22 @@ def draw(canvas, width):
     metal2_run(canvas, ny_left, ny_left + RAIL_RUN, RAIL_RUN_Y)
     metal2_run(canvas, NY_N_RUN_LEFT, NY_N_RUN_LEFT + RAIL_RUN, RAIL_RUN_Y)
 
-    # N1 and N3 on the two upper levels, every riser up to the same height.
-    # The N1 run reaches past its vias so that it screens the N3 run from the
-    # NY and NY_N runs. The lengths past the vias were set with the rails deck
-    # and the energy bench.
-    for net, level, (left, right) in (("N1", N1_RUN_Y, N1_RUN_PAST), ("N3", N3_RUN_Y, (0.0, 0.0))):
-        ends = [x[f"{net}_1"], x[f"{net}_2"]]
-        for end in ends:
-            m1_contact(canvas, end, contact_y)
-            m1(canvas, end, contact_y, end, RISER_TOP - 0.08)
-            via1(canvas, end, level)
-        metal2_run(canvas, ends[0] - 0.145 - left, ends[1] + 0.145 + right, level)
+    # N1 on Metal2 over the VSS rail and N3 on Metal1 below it, so that the
+    # two only cross where N1 climbs. Side by side they coupled 0.62 fF,
+    # which cost 2.8 points of NED at 125 MHz.
+    n1 = [x["N1_1"], x["N1_2"]]
+    for end in n1:
+        m1_contact(canvas, end, contact_y)
+        m1(canvas, end, contact_y, end, N1_VIA_Y)
+        via1(canvas, end, N1_VIA_Y)
+        canvas.box("Metal2", end - 0.10, N1_VIA_Y, end + 0.10, N1_RUN_Y)
+    metal2_run(canvas, n1[0] - 0.10 - N1_RUN_PAST, n1[1] + 0.10, N1_RUN_Y)
+    metal2_run(canvas, n1[1] - N1_SPUR, n1[1], N1_VIA_Y)
+    n3 = [x["N3_1"], x["N3_2"]]
+    for end in n3:
+        m1_contact(canvas, end, contact_y)
+        m1(canvas, end, contact_y, end, N3_RUN_Y)
+    m1(canvas, n3[0] - N3_RUN_PAST, N3_RUN_Y, n3[1], N3_RUN_Y)
 
     # CX gates down to their line, stepped away from Y and Y_N
     for gate, pad in (("MN3", x["MN3"] + 0.30), ("MN4", x["MN4"] - 0.30)):
@@ -133,21 +144,18 @@ def draw(canvas, width):
         poly(canvas, pad, CX_JOG_Y, pad, phase["CX"])
         line_contact(canvas, pad, phase["CX"])
 
-    # A: MN13 and MN5 joined under the gap between the strips. Poly any lower
-    # couples to the n-well, which is VPC.
-    a_bridge = PIN_Y + 0.005
-    a_x = (x["MN13"] + x["MN5"]) / 2
+    # A below the strip and A_N above it, each joined past the other's
+    # middle gate, so that the two joins are mirror images about the strip
     for gate in ("MN13", "MN5"):
-        poly(canvas, x[gate], NETWORK_Y - 0.18, x[gate], a_bridge)
-    poly(canvas, x["MN13"], a_bridge, x["MN5"], a_bridge)
-    input_pin(canvas, "A", a_x, PIN_Y)
-
-    # A_N: MN9 and MN12 joined above the strips, the pin under MN12
+        poly(canvas, x[gate], NETWORK_Y - 0.18, x[gate], A_BAR_Y)
+    a_pin = x["MN5"] + A_PIN_PAST
+    poly(canvas, x["MN13"], A_BAR_Y, a_pin, A_BAR_Y)
+    input_pin(canvas, "A", a_pin, A_BAR_Y)
     for gate in ("MN9", "MN12"):
         poly(canvas, x[gate], NETWORK_Y + 0.5, x[gate], A_N_RUN_Y)
     poly(canvas, x["MN9"], A_N_RUN_Y, x["MN12"], A_N_RUN_Y)
-    poly(canvas, x["MN12"], NETWORK_Y - 0.18, x["MN12"], PIN_Y)
-    input_pin(canvas, "A_N", x["MN12"], PIN_Y)
+    poly(canvas, x["MN9"], NETWORK_Y - 0.18, x["MN9"], PIN_Y)
+    input_pin(canvas, "A_N", x["MN9"], PIN_Y)
 
     # B and B_N below their gates, B_N stepped clear of MN11
     for gate, net, shift in (("MN6", "B", 0.0), ("MN10", "B_N", -0.04)):

@@ -19,7 +19,7 @@ CROSS_N_Y = 2.37         # Y_N to the MN1/MP2 gate
 PMOS_Y = 2.61            # MP2/MP3 Activ bottom
 MP1_GATE_Y = 3.335
 MP1_TOP = 3.74
-NTAP_Y = 4.60
+NTAP_Y = 4.13             # just clear of MP1, so the well can end low
 NTAP_SIZE = 0.36
 JOG_Y = 3.90             # Y and Y_N step out to the network columns
 

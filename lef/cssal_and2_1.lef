@@ -14,7 +14,7 @@ MACRO cssal_and2_1
     USE SIGNAL ;
     PORT
       LAYER Metal1 ;
-        RECT 4.205 5.4 4.465 5.76 ;
+        RECT 4.82 5.195 5.08 5.555 ;
     END
   END A
   PIN A_N
@@ -22,7 +22,7 @@ MACRO cssal_and2_1
     USE SIGNAL ;
     PORT
       LAYER Metal1 ;
-        RECT 5.225 5.4 5.485 5.76 ;
+        RECT 3.185 5.4 3.445 5.76 ;
     END
   END A_N
   PIN B
@@ -79,7 +79,7 @@ MACRO cssal_and2_1
       LAYER Metal1 ;
         RECT 3.54 3.46 3.7 3.635 ;
         RECT 3.515 3.635 3.725 3.925 ;
-        RECT 3.54 3.925 3.7 4.73 ;
+        RECT 3.54 3.925 3.7 4.26 ;
       LAYER Metal2 ;
         RECT 0 3.63 7.2 3.93 ;
     END
@@ -145,23 +145,23 @@ MACRO cssal_and2_1
     LAYER Metal1 ;
       RECT 1.015 5.94 1.225 6.37 ;
       RECT 3.465 5.94 3.675 6.37 ;
-      RECT 4.995 5.94 5.205 6.37 ;
+      RECT 4.485 5.94 4.695 6.37 ;
       RECT 6.015 5.94 6.225 6.37 ;
-      RECT 2.98 5.95 3.14 6.455 ;
-      RECT 2.955 6.455 3.165 6.745 ;
-      RECT 2.98 6.745 3.14 7.155 ;
-      RECT 4 5.95 4.16 6.865 ;
-      RECT 3.975 6.865 4.185 7.155 ;
-      RECT 4.51 5.95 4.67 6.455 ;
-      RECT 4.485 6.455 4.695 6.745 ;
-      RECT 4.51 6.745 4.67 7.155 ;
-      RECT 5.53 5.95 5.69 6.865 ;
-      RECT 5.505 6.865 5.715 7.155 ;
+      RECT 2.98 5.95 3.14 6.355 ;
+      RECT 2.955 6.355 3.165 6.645 ;
+      RECT 5.02 5.95 5.18 6.355 ;
+      RECT 4.995 6.355 5.205 6.645 ;
+      RECT 4 5.95 4.16 6.86 ;
+      RECT 5.53 5.95 5.69 6.86 ;
+      RECT 3.9 6.86 5.69 7.02 ;
     LAYER Metal2 ;
-      RECT 0.975 6.03 3.715 6.23 ;
-      RECT 3.925 6.03 6.665 6.23 ;
-      RECT 2.315 6.5 5.935 6.7 ;
-      RECT 3.935 6.91 5.755 7.11 ;
+      RECT 0.975 5.99 3.715 6.19 ;
+      RECT 4.06 5.99 6.8 6.19 ;
+      RECT 2.915 6.4 3.205 6.6 ;
+      RECT 4.175 6.4 5.245 6.6 ;
+      RECT 2.96 6.6 3.16 7.25 ;
+      RECT 5 6.6 5.2 7.25 ;
+      RECT 2.41 7.25 5.2 7.45 ;
   END
 END cssal_and2_1
 

@@ -63,7 +63,7 @@ MACRO cssal_buf_1
       LAYER Metal1 ;
         RECT 1.84 3.46 2 3.635 ;
         RECT 1.815 3.635 2.025 3.925 ;
-        RECT 1.84 3.925 2 4.73 ;
+        RECT 1.84 3.925 2 4.26 ;
       LAYER Metal2 ;
         RECT 0 3.63 3.84 3.93 ;
     END

@@ -99,7 +99,7 @@ MACRO cssal_mux2_1
       LAYER Metal1 ;
         RECT 3.52 3.46 3.68 3.635 ;
         RECT 3.495 3.635 3.705 3.925 ;
-        RECT 3.52 3.925 3.68 4.73 ;
+        RECT 3.52 3.925 3.68 4.26 ;
       LAYER Metal2 ;
         RECT 0 3.63 7.2 3.93 ;
     END

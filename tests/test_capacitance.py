@@ -89,6 +89,14 @@ def test_c2_ny_to_x_coupling_is_not_caught():
     assert and2("ny_x").passed
 
 
+@pytest.mark.xfail(strict=True, reason=(
+    "the deck sums what the rising and falling sets couple to each line, not what an input couples to VPC; "
+    "on the extracted AND each aF from A to VPC costs 1.44 aJ of power-clock energy on the vectors with "
+    "A high (energy bench at 1.25 MHz), so this case would move the NED by about 1%"))
+def test_input_to_vpc_coupling_is_caught():
+    assert not and2("input_vpc").passed
+
+
 def test_ny_to_x_coupling_with_a_twin_passes():
     assert and2("ny_x_offset").passed
 

@@ -6,9 +6,10 @@ devices in short strips at both ends:
     Y | CX | NY'   N1_N | A_N | NY | A | N1 | B | X | B_N | N1_N | A | NY_N | A_N | N1   NY_N' | CX | Y_N
 
 Each A_N device joins a rail of one half to the branch node of the other, so
-N1 and N1_N cross the cell. They do so on Metal2 at two levels, N1 (with the
-NY hop) on the lower one and N1_N (with the NY_N hop) on the upper one; this
-is the one place where the halves differ.
+N1 and N1_N cross the cell. The wiring is drawn as a mirror image except at
+the centre, where N1 steps over on the contact row and N1_N one level up.
+Every other piece of the two nets has a mirrored twin, the dummy riser of N1
+and the dummy stub of N1_N included, so the two nets carry the same metal.
 """
 
 from . import latch
@@ -31,10 +32,32 @@ CX_PAD_X = 2.425
 OUT_X = 2.83             # Y
 EVAL_X = 3.20
 
-# rows (um)
-A_BAR_Y = 5.13           # A gates joined on Metal1, below the other pins
-A_N_LOOP_Y = 4.27        # A_N gates joined on GatPoly, below the n-well tap
-RUN_Y = (6.55, 6.96)     # Metal2 levels, either side of the EVAL poly
+# N1 and N1_N at the centre
+STEP_X = 0.455           # Metal2 step between the crossing level and the run
+LOW_Y = 6.08             # N1 crossing, on the contact row
+HIGH_Y = 6.55            # N1_N crossing
+RUN_Y = 6.96             # N1 and N1_N runs out to the strip ends
+
+# NY and NY_N hops over the strip ends, on vias straight above the contacts
+HOP_Y = 6.13
+HOP_INNER_X = 0.765      # inner end of each hop, over the branch riser
+
+# A and A_N: Metal1 drops from the pins to a GatPoly bar each in the n-well,
+# with equal drops, bulges and bars so that the two nets match
+A_BAR_Y = 4.27           # under the n-well tap
+A_N_BAR_Y = 4.915        # over the n-well tap
+BAR_X = 1.80
+PAD_BOTTOM = PIN_Y - 0.21
+
+
+def crossing(canvas, c, side, level):
+    """One net's half of the centre crossing: Metal1 from the branch contact
+    to the centre line, a via, and Metal2 out to the step."""
+    branch = c + side * BRANCH_X
+    m1(canvas, branch, level, c, level)
+    via1(canvas, c, level)
+    step = c - side * STEP_X
+    canvas.box("Metal2", min(c, step) - 0.10, level - 0.10, max(c, step) + 0.10, level + 0.10)
 
 
 def draw(canvas, width):
@@ -58,41 +81,56 @@ def draw(canvas, width):
         m1_contact(canvas, x, contact_y)
         m1(canvas, x, latch.JOG_Y, x, contact_y)
 
-    # Metal2 runs: NY hop and N1 low, their twins high
-    runs = (
-        (RUN_Y[0], -SPUR_X, -RAIL_X), (RUN_Y[0], -BRANCH_X, END_X),
-        (RUN_Y[1], -END_X, BRANCH_X), (RUN_Y[1], RAIL_X, SPUR_X),
-    )
-    for level, left, right in runs:
-        for end in (c + left, c + right):
-            m1_contact(canvas, end, contact_y)
-            m1(canvas, end, contact_y, end, level)
-            via1(canvas, end, level)
-        canvas.box("Metal2", c + left - 0.105, level - 0.10, c + right + 0.105, level + 0.10)
+    # NY and NY_N hops
+    for side in (-1, 1):
+        for d in (RAIL_X, SPUR_X):
+            x = c + side * d
+            m1_contact(canvas, x, contact_y)
+            via1(canvas, x, HOP_Y)
+        inner, outer = c + side * HOP_INNER_X, c + side * (SPUR_X + 0.145)
+        canvas.box("Metal2", inner, HOP_Y - 0.10, outer, HOP_Y + 0.10)
+
+    # N1 and N1_N: each branch contact rises to HIGH_Y (the N1 riser is a dummy)
+    for side in (-1, 1):
+        x = c + side * BRANCH_X
+        m1_contact(canvas, x, contact_y)
+        m1(canvas, x, contact_y, x, HIGH_Y)
+
+    # centre crossing: N1 low from the left, N1_N high from the right
+    crossing(canvas, c, -1, LOW_Y)
+    crossing(canvas, c, 1, HIGH_Y)
+
+    # steps up to the runs, each from LOW_Y (the N1_N foot is a dummy)
+    for side in (-1, 1):
+        step = c + side * STEP_X
+        canvas.box("Metal2", step - 0.10, LOW_Y - 0.10, step + 0.10, RUN_Y + 0.10)
+
+    # runs out to the strip ends, each end riser up from its contact
+    for side in (-1, 1):
+        step, end = c + side * STEP_X, c + side * END_X
+        canvas.box("Metal2", min(step - 0.10 * side, end - 0.145 * side), RUN_Y - 0.10,
+                   max(step - 0.10 * side, end + 0.145 * side), RUN_Y + 0.10)
+        m1_contact(canvas, end, contact_y)
+        m1(canvas, end, contact_y, end, RUN_Y)
+        via1(canvas, end, RUN_Y)
 
     # EVAL out to both edges, CX gates down onto their line
     eval_risers(canvas, c, EVAL_X)
     cx_gates(canvas, c, CX_X, CX_PAD_X)
 
-    # B and B_N pins under their gates
-    for side, net in ((-1, "B"), (1, "B_N")):
-        gate = c + side * B_X
-        poly(canvas, gate, NETWORK_Y - 0.18, gate, PIN_Y)
-        input_pin(canvas, net, gate, PIN_Y)
-
-    # A: both gates on one Metal1 bar, which is the pin
+    # input pins on their own gates
     for side in (-1, 1):
-        gate = c + side * A_X
-        poly(canvas, gate, NETWORK_Y - 0.18, gate, A_BAR_Y)
-        poly_contact(canvas, gate, A_BAR_Y)
-        m1_contact(canvas, gate, A_BAR_Y, along="x")
-    m1(canvas, c - A_X, A_BAR_Y, c + A_X, A_BAR_Y)
-    canvas.box("Metal1.pin", c - A_X - 0.08, A_BAR_Y - 0.08, c + A_X + 0.08, A_BAR_Y + 0.08)
-    canvas.label("Metal1.text", "A", c, A_BAR_Y)
+        for net, d in ((("B", "B_N")[side > 0], B_X), ("A", A_X), ("A_N", A_N_X)):
+            gate = c + side * d
+            poly(canvas, gate, NETWORK_Y - 0.18, gate, PIN_Y)
+            input_pin(canvas, net, gate, PIN_Y)
 
-    # A_N: gates joined by a poly loop, a pin pad on each
-    for side in (-1, 1):
-        gate = c + side * A_N_X
-        poly(canvas, gate, NETWORK_Y - 0.18, gate, A_N_LOOP_Y)
-        input_pin(canvas, "A_N", gate, PIN_Y)
-    poly(canvas, c - A_N_X, A_N_LOOP_Y, c + A_N_X, A_N_LOOP_Y)
+    # A and A_N drops, each with a bulge at both bar rows and a contact at its own
+    for d, bar_y in ((A_X, A_BAR_Y), (A_N_X, A_N_BAR_Y)):
+        for side in (-1, 1):
+            x = c + side * d
+            m1(canvas, x, PAD_BOTTOM, x, A_BAR_Y)
+            for y in (A_BAR_Y, A_N_BAR_Y):
+                m1_contact(canvas, x, y, along="x")
+            poly_contact(canvas, x, bar_y)
+        poly(canvas, c - BAR_X, bar_y, c + BAR_X, bar_y)

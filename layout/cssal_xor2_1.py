@@ -32,15 +32,14 @@ CX_PAD_X = 2.425
 OUT_X = 2.83             # Y
 EVAL_X = 3.20
 
-# N1 and N1_N at the centre
-STEP_X = 0.455           # Metal2 step between the crossing level and the run
-LOW_Y = 6.08             # N1 crossing, on the contact row
+# N1 and N1_N: runs on the contact row, the centre crossing one level up
+STEP_X = 0.455           # Metal2 step between the crossing and the runs
+LOW_Y = 6.08             # N1 crossing and both runs, vias straight over the contacts
 HIGH_Y = 6.55            # N1_N crossing
-RUN_Y = 6.96             # N1 and N1_N runs out to the strip ends
 
-# NY and NY_N hops over the strip ends, on vias straight above the contacts
-HOP_Y = 6.13
-HOP_INNER_X = 0.765      # inner end of each hop, over the branch riser
+# NY and NY_N hops over the strip ends, above everything else
+HOP_Y = 6.96
+HOP_INNER_X = 1.155
 
 # A and A_N: Metal1 drops from the pins to a GatPoly bar each in the n-well,
 # with equal drops, bulges and bars so that the two nets match
@@ -86,6 +85,7 @@ def draw(canvas, width):
         for d in (RAIL_X, SPUR_X):
             x = c + side * d
             m1_contact(canvas, x, contact_y)
+            m1(canvas, x, contact_y, x, HOP_Y)
             via1(canvas, x, HOP_Y)
         inner, outer = c + side * HOP_INNER_X, c + side * (SPUR_X + 0.145)
         canvas.box("Metal2", inner, HOP_Y - 0.10, outer, HOP_Y + 0.10)
@@ -100,19 +100,18 @@ def draw(canvas, width):
     crossing(canvas, c, -1, LOW_Y)
     crossing(canvas, c, 1, HIGH_Y)
 
-    # steps up to the runs, each from LOW_Y (the N1_N foot is a dummy)
+    # steps between the levels (the N1 step is a dummy)
     for side in (-1, 1):
         step = c + side * STEP_X
-        canvas.box("Metal2", step - 0.10, LOW_Y - 0.10, step + 0.10, RUN_Y + 0.10)
+        canvas.box("Metal2", step - 0.10, LOW_Y - 0.10, step + 0.10, HIGH_Y + 0.10)
 
-    # runs out to the strip ends, each end riser up from its contact
+    # runs out to the strip ends, vias over the end contacts
     for side in (-1, 1):
         step, end = c + side * STEP_X, c + side * END_X
-        canvas.box("Metal2", min(step - 0.10 * side, end - 0.145 * side), RUN_Y - 0.10,
-                   max(step - 0.10 * side, end + 0.145 * side), RUN_Y + 0.10)
+        canvas.box("Metal2", min(step - 0.10 * side, end + 0.145 * side), LOW_Y - 0.10,
+                   max(step - 0.10 * side, end + 0.145 * side), LOW_Y + 0.10)
         m1_contact(canvas, end, contact_y)
-        m1(canvas, end, contact_y, end, RUN_Y)
-        via1(canvas, end, RUN_Y)
+        via1(canvas, end, LOW_Y)
 
     # EVAL out to both edges, CX gates down onto their line
     eval_risers(canvas, c, EVAL_X)

@@ -38,7 +38,8 @@ LOW_Y = 6.08             # N1 crossing and both runs, vias straight over the con
 HIGH_Y = 6.55            # N1_N crossing
 
 # NY and NY_N hops over the strip ends, above everything else
-HOP_Y = 6.96
+HOP_Y = 7.0
+INNER_TOP = 7.08         # top of both branch risers
 HOP_INNER_X = 1.155
 
 # A and A_N: Metal1 drops from the pins to a GatPoly bar each in the n-well,
@@ -94,7 +95,7 @@ def draw(canvas, width):
     for side in (-1, 1):
         x = c + side * BRANCH_X
         m1_contact(canvas, x, contact_y)
-        m1(canvas, x, contact_y, x, HIGH_Y)
+        m1(canvas, x, contact_y, x, INNER_TOP)
 
     # centre crossing: N1 low from the left, N1_N high from the right
     crossing(canvas, c, -1, LOW_Y)

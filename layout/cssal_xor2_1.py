@@ -36,6 +36,7 @@ EVAL_X = 3.20
 STEP_X = 0.455           # Metal2 step between the crossing and the runs
 LOW_Y = 6.08             # N1 crossing and both runs, vias straight over the contacts
 HIGH_Y = 6.55            # N1_N crossing
+BRANCH_PAST = 0.13        # crossing Metal1 beyond the branch contact
 
 # NY and NY_N hops over the strip ends, above everything else
 HOP_Y = 7.0
@@ -53,7 +54,7 @@ PAD_BOTTOM = PIN_Y - 0.21
 def crossing(canvas, c, side, level):
     """One net's half of the centre crossing: Metal1 from the branch contact
     to the centre line, a via, and Metal2 out to the step."""
-    branch = c + side * BRANCH_X
+    branch = c + side * (BRANCH_X + BRANCH_PAST)
     m1(canvas, branch, level, c, level)
     via1(canvas, c, level)
     step = c - side * STEP_X

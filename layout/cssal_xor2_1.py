@@ -45,8 +45,8 @@ HOP_INNER_X = 1.155
 
 # A and A_N: Metal1 drops from the pins to a GatPoly bar each in the n-well,
 # with equal drops, bulges and bars so that the two nets match
-A_BAR_Y = 4.27           # under the n-well tap
-A_N_BAR_Y = 4.915        # over the n-well tap
+A_BAR_Y = 4.915          # over the n-well tap
+A_N_BAR_Y = 4.27         # under the n-well tap
 BAR_X = 1.80
 PAD_BOTTOM = PIN_Y - 0.21
 
@@ -130,7 +130,7 @@ def draw(canvas, width):
     for d, bar_y in ((A_X, A_BAR_Y), (A_N_X, A_N_BAR_Y)):
         for side in (-1, 1):
             x = c + side * d
-            m1(canvas, x, PAD_BOTTOM, x, A_BAR_Y)
+            m1(canvas, x, PAD_BOTTOM, x, A_N_BAR_Y)
             for y in (A_BAR_Y, A_N_BAR_Y):
                 m1_contact(canvas, x, y, along="x")
             poly_contact(canvas, x, bar_y)

@@ -36,11 +36,13 @@ EVAL_X = 3.20
 STEP_X = 0.455           # Metal2 step between the crossing and the runs
 LOW_Y = 6.08             # N1 crossing and both runs, vias straight over the contacts
 HIGH_Y = 6.55            # N1_N crossing
-BRANCH_PAST = 0.13        # crossing Metal1 beyond the branch contact
+END_VIA_Y = 6.13
+BRANCH_PAST = 0.17        # crossing Metal1 beyond the branch contact
 
 # NY and NY_N hops over the strip ends, above everything else
 HOP_Y = 7.0
-INNER_TOP = 7.08         # top of both branch risers
+BRANCH_W = 0.26
+INNER_TOP = 7.03         # top of both branch risers
 HOP_INNER_X = 1.155
 
 # A and A_N: Metal1 drops from the pins to a GatPoly bar each in the n-well,
@@ -96,7 +98,7 @@ def draw(canvas, width):
     for side in (-1, 1):
         x = c + side * BRANCH_X
         m1_contact(canvas, x, contact_y)
-        m1(canvas, x, contact_y, x, INNER_TOP)
+        m1(canvas, x, contact_y, x, INNER_TOP, width=BRANCH_W)
 
     # centre crossing: N1 low from the left, N1_N high from the right
     crossing(canvas, c, -1, LOW_Y)
@@ -112,8 +114,10 @@ def draw(canvas, width):
         step, end = c + side * STEP_X, c + side * END_X
         canvas.box("Metal2", min(step - 0.10 * side, end + 0.145 * side), LOW_Y - 0.10,
                    max(step - 0.10 * side, end + 0.145 * side), LOW_Y + 0.10)
-        m1_contact(canvas, end, contact_y)
-        via1(canvas, end, LOW_Y)
+        # the via sits a little high and its Metal1 reaches up, to keep 0.18 um
+        # from the A_N pin pad and to meet the Metal1 minimum area
+        via1(canvas, end, END_VIA_Y)
+        canvas.box("Metal1", end - 0.105, contact_y - 0.13, end + 0.105, contact_y + 0.30)
 
     # EVAL out to both edges, CX gates down onto their line
     eval_risers(canvas, c, EVAL_X)

@@ -14,7 +14,16 @@ MACRO cssal_xor2_1
     USE SIGNAL ;
     PORT
       LAYER Metal1 ;
-        RECT 2.425 5.05 4.775 5.21 ;
+        RECT 2.425 4.19 2.685 4.35 ;
+        RECT 2.475 4.35 2.635 4.835 ;
+        RECT 2.425 4.835 2.685 4.995 ;
+        RECT 2.475 4.995 2.635 5.4 ;
+        RECT 2.425 5.4 2.685 5.76 ;
+        RECT 4.515 4.19 4.775 4.35 ;
+        RECT 4.565 4.35 4.725 4.835 ;
+        RECT 4.515 4.835 4.775 4.995 ;
+        RECT 4.565 4.995 4.725 5.4 ;
+        RECT 4.515 5.4 4.775 5.76 ;
     END
   END A
   PIN A_N
@@ -22,7 +31,15 @@ MACRO cssal_xor2_1
     USE SIGNAL ;
     PORT
       LAYER Metal1 ;
+        RECT 1.915 4.19 2.175 4.35 ;
+        RECT 1.965 4.35 2.125 4.835 ;
+        RECT 1.915 4.835 2.175 4.995 ;
+        RECT 1.965 4.995 2.125 5.4 ;
         RECT 1.915 5.4 2.175 5.76 ;
+        RECT 5.025 4.19 5.285 4.35 ;
+        RECT 5.075 4.35 5.235 4.835 ;
+        RECT 5.025 4.835 5.285 4.995 ;
+        RECT 5.075 4.995 5.235 5.4 ;
         RECT 5.025 5.4 5.285 5.76 ;
     END
   END A_N
@@ -141,27 +158,36 @@ MACRO cssal_xor2_1
   END VSS
   OBS
     LAYER Metal1 ;
-      RECT 1.2 5.95 1.36 6.405 ;
-      RECT 1.175 6.405 1.385 6.695 ;
-      RECT 2.22 5.95 2.38 6.405 ;
-      RECT 2.195 6.405 2.405 6.695 ;
-      RECT 2.73 5.95 2.89 6.405 ;
-      RECT 2.705 6.405 2.915 6.695 ;
-      RECT 5.33 5.95 5.49 6.405 ;
-      RECT 5.305 6.405 5.515 6.695 ;
-      RECT 1.71 5.95 1.87 6.815 ;
-      RECT 1.685 6.815 1.895 7.105 ;
-      RECT 4.31 5.95 4.47 6.815 ;
-      RECT 4.285 6.815 4.495 7.105 ;
-      RECT 4.82 5.95 4.98 6.815 ;
-      RECT 4.795 6.815 5.005 7.105 ;
-      RECT 5.84 5.95 6 6.815 ;
-      RECT 5.815 6.815 6.025 7.105 ;
+      RECT 1.685 5.95 1.895 6.38 ;
+      RECT 5.305 5.95 5.515 6.38 ;
+      RECT 1.2 5.95 1.36 6.855 ;
+      RECT 1.175 6.855 1.385 7.145 ;
+      RECT 2.22 5.95 2.38 6.855 ;
+      RECT 2.195 6.855 2.405 7.145 ;
+      RECT 4.82 5.95 4.98 6.855 ;
+      RECT 4.795 6.855 5.005 7.145 ;
+      RECT 5.84 5.95 6 6.855 ;
+      RECT 5.815 6.855 6.025 7.145 ;
+      RECT 2.68 5.95 2.94 6 ;
+      RECT 3.495 5.935 3.705 6 ;
+      RECT 2.56 6 3.705 6.16 ;
+      RECT 3.495 6.16 3.705 6.225 ;
+      RECT 2.68 6.16 2.94 7.16 ;
+      RECT 3.495 6.405 3.705 6.47 ;
+      RECT 4.26 5.95 4.52 6.47 ;
+      RECT 3.495 6.47 4.64 6.63 ;
+      RECT 3.495 6.63 3.705 6.695 ;
+      RECT 4.26 6.63 4.52 7.16 ;
     LAYER Metal2 ;
-      RECT 1.135 6.45 2.445 6.65 ;
-      RECT 2.665 6.45 5.555 6.65 ;
-      RECT 1.645 6.86 4.535 7.06 ;
-      RECT 4.755 6.86 6.065 7.06 ;
+      RECT 1.645 5.98 3.245 6.18 ;
+      RECT 1.645 6.18 1.935 6.23 ;
+      RECT 3.045 6.18 3.245 6.45 ;
+      RECT 3.045 6.45 3.745 6.65 ;
+      RECT 3.455 5.98 5.555 6.18 ;
+      RECT 5.265 6.18 5.555 6.23 ;
+      RECT 3.955 6.18 4.155 6.65 ;
+      RECT 1.135 6.9 2.445 7.1 ;
+      RECT 4.755 6.9 6.065 7.1 ;
   END
 END cssal_xor2_1
 

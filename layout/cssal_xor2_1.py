@@ -34,15 +34,19 @@ EVAL_X = 3.20
 
 # N1 and N1_N: runs on the contact row, the centre crossing one level up
 STEP_X = 0.455           # Metal2 step between the crossing and the runs
-LOW_Y = 6.08             # N1 crossing and both runs, vias straight over the contacts
+LOW_Y = 6.08             # N1 crossing and both runs
 HIGH_Y = 6.55            # N1_N crossing
-END_VIA_Y = 6.13
-BRANCH_PAST = 0.17        # crossing Metal1 beyond the branch contact
+END_VIA_Y = 6.13         # run vias over the end contacts
+
+# Both branch risers run up beside the NY and NY_N risers, and the crossing
+# Metal1 reaches past the branch contacts. This couples N1 to NY as much as
+# the strip end couples it to NY_N. Set with the rails deck.
+BRANCH_PAST = 0.17
+BRANCH_W = 0.26
+INNER_TOP = 7.03
 
 # NY and NY_N hops over the strip ends, above everything else
 HOP_Y = 7.0
-BRANCH_W = 0.26
-INNER_TOP = 7.03         # top of both branch risers
 HOP_INNER_X = 1.155
 
 # A and A_N: Metal1 drops from the pins to a GatPoly bar each in the n-well,

@@ -15,6 +15,7 @@ and the dummy stub of N1_N included, so the two nets carry the same metal.
 from . import latch
 from .devices import input_pin, m1, m1_contact, poly, poly_contact, strip, via1
 from .network import NETWORK_Y, PIN_Y, cx_gates, eval_risers, foot
+from .template import T
 
 SITES = 15
 PORTS = "A A_N B B_N Y Y_N VPC DISCHG EVAL CX VSS"
@@ -49,11 +50,30 @@ INNER_TOP = 7.03
 HOP_Y = 7.0
 HOP_INNER_X = 1.155
 
-# A and A_N: Metal1 drops from the pins to a GatPoly bar each in the n-well,
-# with equal drops, bulges and bars so that the two nets match
-A_BAR_Y = 4.915          # over the n-well tap
-A_N_BAR_Y = 4.27         # under the n-well tap
-BAR_X = 1.80
+# A and A_N: Metal1 drops from the pins to a GatPoly bar each, between the
+# n-well and the pins, A on the lower bar and A_N on the upper one. The drops,
+# bulges and contacts are the same for both nets. The bar lengths and the thick
+# middle of the A bar give the two nets equal GatPoly area and perimeter (rails
+# deck).
+A_BAR_Y = 4.82
+A_N_BAR_Y = 5.215
+A_BAR_X = 1.78
+A_N_BAR_X = 2.03
+A_THICK_X = 0.70
+A_THICK_TOP = 4.97
+
+# Poly near the n-well edge couples to VPC, and only the lower bar would see
+# it, so a CX poly screen runs between the two. It steps down under the A
+# contacts. CX moves the same way in every vector, so its own coupling to the
+# n-well does not show in the NED.
+SCREEN_Y = 4.51
+SCREEN_GAP = (0.665, 1.425)
+SCREEN_DIP_Y = 4.425
+SCREEN_DIP = (0.55, 1.54)
+
+# Metal1 on the CX pads stands between the outer A_N drops and Y or Y_N.
+# Without it A_N couples about 25 aF more than A to each rail.
+CX_PAD_TOP = 5.75
 PAD_BOTTOM = PIN_Y - 0.21
 
 
@@ -134,12 +154,35 @@ def draw(canvas, width):
             poly(canvas, gate, NETWORK_Y - 0.18, gate, PIN_Y)
             input_pin(canvas, net, gate, PIN_Y)
 
-    # A and A_N drops, each with a bulge at both bar rows and a contact at its own
+    # A and A_N drops, each with a bulge at both bars and a contact at its own
     for d, bar_y in ((A_X, A_BAR_Y), (A_N_X, A_N_BAR_Y)):
         for side in (-1, 1):
             x = c + side * d
-            m1(canvas, x, PAD_BOTTOM, x, A_N_BAR_Y)
-            for y in (A_BAR_Y, A_N_BAR_Y):
-                m1_contact(canvas, x, y, along="x")
+            m1(canvas, x, PAD_BOTTOM, x, A_BAR_Y)
+            m1_contact(canvas, x, A_BAR_Y, along="x")
+            m1_contact(canvas, x, A_N_BAR_Y)
             poly_contact(canvas, x, bar_y)
-        poly(canvas, c - BAR_X, bar_y, c + BAR_X, bar_y)
+
+    # A_N contacts on their own gate poly, widened down from the pin so that
+    # it leaves no notch under the pin pad
+    for side in (-1, 1):
+        x = c + side * A_N_X
+        canvas.box("GatPoly", x - 0.15, A_N_BAR_Y - 0.15, x + 0.15, PIN_Y)
+
+    # bars
+    poly(canvas, c - A_BAR_X, A_BAR_Y, c + A_BAR_X, A_BAR_Y)
+    canvas.box("GatPoly", c - A_THICK_X, A_BAR_Y - 0.065, c + A_THICK_X, A_THICK_TOP)
+    poly(canvas, c - A_N_BAR_X, A_N_BAR_Y, c + A_N_BAR_X, A_N_BAR_Y)
+
+    # CX pads up beside the A_N drops
+    for side in (-1, 1):
+        x = c + side * CX_PAD_X
+        canvas.box("Metal1", x - 0.105, T["phase_y"]["CX"], x + 0.105, CX_PAD_TOP)
+
+    # CX screen between the n-well and the A bar
+    inner, outer = SCREEN_GAP
+    poly(canvas, c - inner, SCREEN_Y, c + inner, SCREEN_Y)
+    for side in (-1, 1):
+        poly(canvas, c + side * outer, SCREEN_Y, c + side * CX_PAD_X, SCREEN_Y)
+        left, right = SCREEN_DIP
+        poly(canvas, c + side * left, SCREEN_DIP_Y, c + side * right, SCREEN_DIP_Y)

@@ -14,15 +14,11 @@ MACRO cssal_xor2_1
     USE SIGNAL ;
     PORT
       LAYER Metal1 ;
-        RECT 2.425 4.19 2.685 4.35 ;
-        RECT 2.475 4.35 2.635 4.835 ;
-        RECT 2.425 4.835 2.685 4.995 ;
-        RECT 2.475 4.995 2.635 5.4 ;
+        RECT 2.425 4.74 2.685 4.9 ;
+        RECT 2.475 4.9 2.635 5.4 ;
         RECT 2.425 5.4 2.685 5.76 ;
-        RECT 4.515 4.19 4.775 4.35 ;
-        RECT 4.565 4.35 4.725 4.835 ;
-        RECT 4.515 4.835 4.775 4.995 ;
-        RECT 4.565 4.995 4.725 5.4 ;
+        RECT 4.515 4.74 4.775 4.9 ;
+        RECT 4.565 4.9 4.725 5.4 ;
         RECT 4.515 5.4 4.775 5.76 ;
     END
   END A
@@ -31,15 +27,11 @@ MACRO cssal_xor2_1
     USE SIGNAL ;
     PORT
       LAYER Metal1 ;
-        RECT 1.915 4.19 2.175 4.35 ;
-        RECT 1.965 4.35 2.125 4.835 ;
-        RECT 1.915 4.835 2.175 4.995 ;
-        RECT 1.965 4.995 2.125 5.4 ;
+        RECT 1.915 4.74 2.175 4.9 ;
+        RECT 1.965 4.9 2.125 5.4 ;
         RECT 1.915 5.4 2.175 5.76 ;
-        RECT 5.025 4.19 5.285 4.35 ;
-        RECT 5.075 4.35 5.235 4.835 ;
-        RECT 5.025 4.835 5.285 4.995 ;
-        RECT 5.075 4.995 5.235 5.4 ;
+        RECT 5.025 4.74 5.285 4.9 ;
+        RECT 5.075 4.9 5.235 5.4 ;
         RECT 5.025 5.4 5.285 5.76 ;
     END
   END A_N
@@ -138,8 +130,8 @@ MACRO cssal_xor2_1
     SHAPE ABUTMENT ;
     PORT
       LAYER Metal1 ;
-        RECT 1.07 4.395 1.28 4.845 ;
-        RECT 5.92 4.395 6.13 4.845 ;
+        RECT 1.07 4.395 1.28 5.75 ;
+        RECT 5.92 4.395 6.13 5.75 ;
       LAYER Metal2 ;
         RECT 0 4.47 7.2 4.77 ;
     END

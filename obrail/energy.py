@@ -232,15 +232,12 @@ def integrate(circuit: str, groups: Mapping[str, Sequence[str]], period: float, 
 
 # cell bench
 
-# VSS is the ground node itself. Through a 0 V source, ngspice stopped with
-# "Timestep too small" on that source's branch current in the MUX2's half-step
-# run at 125 MHz, on the schematic as well as on the extracted netlist.
 def cell_lines(cell: str) -> list[str]:
-    ports = ["0" if port == "VSS" else port for port in function.ports(cell)]
     return [
-        f"X{cell} {' '.join(ports)} {cell}",
-        f"CY Y 0 {function.LOAD:g}",
-        f"CY_N Y_N 0 {function.LOAD:g}",
+        "VVSS VSS 0 0",
+        f"X{cell} {' '.join(function.ports(cell))} {cell}",
+        f"CY Y VSS {function.LOAD:g}",
+        f"CY_N Y_N VSS {function.LOAD:g}",
     ]
 
 
@@ -303,7 +300,7 @@ def driven_circuit(cell: str, period: float, vdd: float, vectors: Sequence[Seque
 
     for name in inputs:
         nodes = {"A": name + PREVIOUS, "A_N": name + "_N" + PREVIOUS, "Y": name, "Y_N": name + "_N",
-                 "VPC": "VPC" + PREVIOUS, "VSS": "0"}
+                 "VPC": "VPC" + PREVIOUS, "VSS": "VSS"}
         nodes.update({line: line + PREVIOUS for line in CONTROL_LINES})
         lines.append(f"XDRIVE{name} {' '.join(nodes[port] for port in function.ports(BUFFER))} {BUFFER}")
     lines += cell_lines(cell)

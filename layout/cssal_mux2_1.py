@@ -34,7 +34,7 @@ A_PIN_X = 1.84
 
 # rows (um)
 S_RUN_Y = 5.215          # S gates joined under the B and B_N pins
-S_N_RUN_Y = 5.00         # Metal1 joining the S_N pins, below the S run
+S_N_RUN_Y = 5.14         # Metal1 joining the S_N pins, as high as the pins allow
 X_RUN_Y = 6.25           # Metal2 run joining the three X contacts
 NY_RUN_Y = 6.66          # Metal1 from NY to its Cx strip
 CX_JOG_Y = 4.80
@@ -107,7 +107,9 @@ def draw(canvas, width):
     poly(canvas, c, S_RUN_Y, c, PIN_Y)
     input_pin(canvas, "S", c, PIN_Y)
 
-    # S_N: a pin pad on each outer gate, joined on Metal1 under the S run
+    # S_N: a pin pad on each outer gate, joined on Metal1 across the S run.
+    # The run is kept as high as the pins allow, because any lower it couples
+    # to the well tap (VPC) and to the Y and Y_N wiring of the output stage.
     for side in (-1, 1):
         pin = c + side * S_N_PIN_X
         poly(canvas, c + side * S_N_GATE, NETWORK_Y - 0.18, c + side * S_N_GATE, PIN_Y)

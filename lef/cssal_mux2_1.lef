@@ -54,9 +54,9 @@ MACRO cssal_mux2_1
     USE SIGNAL ;
     PORT
       LAYER Metal1 ;
-        RECT 2.16 4.92 5.04 5.08 ;
-        RECT 2.16 5.08 2.32 5.4 ;
-        RECT 4.88 5.08 5.04 5.4 ;
+        RECT 2.16 5.06 5.04 5.22 ;
+        RECT 2.16 5.22 2.32 5.4 ;
+        RECT 4.88 5.22 5.04 5.4 ;
         RECT 2.11 5.4 2.37 5.76 ;
         RECT 4.83 5.4 5.09 5.76 ;
     END

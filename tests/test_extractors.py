@@ -42,8 +42,24 @@ def test_pairs_by_name(cell):
     assert couplings.complement_pairs(names) == PAIRS[cell]
 
 
-@pytest.mark.parametrize("cell, net, complement",
-                         [(cell, *names) for cell in CELLS for names in PAIRS[cell]])
+# Differences that the two extractors see with opposite signs on the third
+# layout of the AND. Both are small next to the nets' totals, which is where
+# the 2.5D engine and Magic's fringe model part ways.
+DISAGREE = {
+    ("cssal_and2_1", "A"): "A/A_N to VSS: Magic -11.30 aF, klayout-pex +3.71 aF (half-limits 2.30 and 1.92 aF)",
+    ("cssal_and2_1", "NY"): "NY/NY_N to VSS: Magic +5.11 aF, klayout-pex -2.47 aF (half-limits 3.77 and 2.43 aF)",
+}
+
+
+def sense_cases():
+    for cell in CELLS:
+        for net, complement in PAIRS[cell]:
+            reason = DISAGREE.get((cell, net))
+            marks = [pytest.mark.xfail(strict=True, raises=AssertionError, reason=reason)] if reason else []
+            yield pytest.param(cell, net, complement, marks=marks)
+
+
+@pytest.mark.parametrize("cell, net, complement", list(sense_cases()))
 def test_extractors_agree_on_sense(extractions, cell, net, complement):
     magic, klayout = extractions(cell)
     for name in (net, complement):

@@ -29,14 +29,12 @@ EVAL_X = 3.39
 
 # pin pads, moved off their gates to clear the next gate or pad
 B_PIN_X = 0.495
-S_PIN_X = 0.92
 S_N_PIN_X = 1.36
 A_PIN_X = 1.84
 
 # rows (um)
-S_PIN_Y = 5.13           # S pads under the pin row, clear of the B pads
-S_N_STUB_Y = 5.045       # S_N gate poly below its pad, to match the S gate poly
-SELECT_RUN = 1.505       # both select runs, from the centre out to each end
+S_RUN_Y = 5.215          # S gates joined under the B and B_N pins
+S_N_RUN_Y = 5.14         # Metal1 joining the S_N pins, as high as the pins allow
 X_RUN_Y = 6.25           # Metal2 run joining the three X contacts
 NY_RUN_Y = 6.66          # Metal1 from NY to its Cx strip
 CX_JOG_Y = 4.80
@@ -102,26 +100,19 @@ def draw(canvas, width):
             poly(canvas, c + side * gate, NETWORK_Y - 0.18, c + side * gate, PIN_Y)
             input_pin(canvas, net, c + side * pin, PIN_Y)
 
-    # S and S_N: a pad on each gate and a Metal2 run across the cell, S low
-    # and S_N on the pin row. Metal1 runs here would pass over the n-well tap
-    # and the Y and Y_N jogs, and only the lower of the two would couple to
-    # them (about 45 aF to VPC), so both select lines cross on Metal2 behind
-    # the CX line instead.
+    # S: inner gates joined under the B pins, pin on the centre line
     for side in (-1, 1):
-        gate = c + side * S_GATE
-        pad = c + side * S_PIN_X
-        poly(canvas, gate, NETWORK_Y - 0.18, gate, S_PIN_Y)
-        poly_contact(canvas, pad, S_PIN_Y)
-        for layer in ("Metal1", "Metal1.pin"):
-            canvas.centered(layer, pad, S_PIN_Y, 0.26, 0.36)
-        canvas.label("Metal1.text", "S", pad, S_PIN_Y)
-        via1(canvas, pad, S_PIN_Y)
+        poly(canvas, c + side * S_GATE, NETWORK_Y - 0.18, c + side * S_GATE, S_RUN_Y)
+    poly(canvas, c - S_GATE, S_RUN_Y, c + S_GATE, S_RUN_Y)
+    poly(canvas, c, S_RUN_Y, c, PIN_Y)
+    input_pin(canvas, "S", c, PIN_Y)
 
-        gate = c + side * S_N_GATE
-        pad = c + side * S_N_PIN_X
-        poly(canvas, gate, NETWORK_Y - 0.18, gate, S_N_STUB_Y)
-        input_pin(canvas, "S_N", pad, PIN_Y)
-        via1(canvas, pad, PIN_Y - 0.03)
-
-    for y in (S_PIN_Y, PIN_Y - 0.03):
-        canvas.box("Metal2", c - SELECT_RUN, y - 0.10, c + SELECT_RUN, y + 0.10)
+    # S_N: a pin pad on each outer gate, joined on Metal1 across the S run.
+    # The run is kept as high as the pins allow, because any lower it couples
+    # to the well tap (VPC) and to the Y and Y_N wiring of the output stage.
+    for side in (-1, 1):
+        pin = c + side * S_N_PIN_X
+        poly(canvas, c + side * S_N_GATE, NETWORK_Y - 0.18, c + side * S_N_GATE, PIN_Y)
+        input_pin(canvas, "S_N", pin, PIN_Y)
+        m1(canvas, pin, S_N_RUN_Y, pin, PIN_Y)
+    m1(canvas, c - S_N_PIN_X, S_N_RUN_Y, c + S_N_PIN_X, S_N_RUN_Y)

@@ -46,10 +46,7 @@ MACRO cssal_mux2_1
     USE SIGNAL ;
     PORT
       LAYER Metal1 ;
-        RECT 2.55 4.95 2.81 5.31 ;
-        RECT 4.39 4.95 4.65 5.31 ;
-      LAYER Metal2 ;
-        RECT 2.095 5.03 5.105 5.23 ;
+        RECT 3.47 5.4 3.73 5.76 ;
     END
   END S
   PIN S_N
@@ -57,10 +54,11 @@ MACRO cssal_mux2_1
     USE SIGNAL ;
     PORT
       LAYER Metal1 ;
+        RECT 2.16 5.06 5.04 5.22 ;
+        RECT 2.16 5.22 2.32 5.4 ;
+        RECT 4.88 5.22 5.04 5.4 ;
         RECT 2.11 5.4 2.37 5.76 ;
         RECT 4.83 5.4 5.09 5.76 ;
-      LAYER Metal2 ;
-        RECT 2.095 5.48 5.105 5.68 ;
     END
   END S_N
   PIN Y

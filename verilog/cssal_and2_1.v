@@ -10,9 +10,9 @@ module cssal_and2_1 (A, A_N, B, B_N, Y, Y_N, DISCHG, EVAL, CX);
   assign Y_N = A_N | B_N;
 
   specify
-    (A => Y) = (0.6148, 0.1466);
-    (B => Y) = (0.6990, 0.1924);
-    (A_N => Y_N) = (0.6128, 0.1466);
-    (B_N => Y_N) = (0.7364, 0.1792);
+    (A => Y) = (0.6224, 0.1510);
+    (B => Y) = (0.6712, 0.1848);
+    (A_N => Y_N) = (0.6190, 0.1516);
+    (B_N => Y_N) = (0.6923, 0.1750);
   endspecify
 endmodule

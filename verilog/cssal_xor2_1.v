@@ -10,9 +10,9 @@ module cssal_xor2_1 (A, A_N, B, B_N, Y, Y_N, DISCHG, EVAL, CX);
   assign Y_N = ~(A_N ^ B_N);
 
   specify
-    (A => Y) = (0.6028, 0.1438);
-    (B => Y) = (0.6871, 0.1757);
-    (A_N => Y_N) = (0.5957, 0.1445);
-    (B_N => Y_N) = (0.6908, 0.1778);
+    (A => Y) = (0.6057, 0.1468);
+    (B => Y) = (0.6763, 0.1765);
+    (A_N => Y_N) = (0.6067, 0.1467);
+    (B_N => Y_N) = (0.6764, 0.1766);
   endspecify
 endmodule

@@ -50,16 +50,20 @@ line.
 The AND network is not symmetric under the exchange of the rails, so
 ``cssal_and2_1`` uses two strips in one row::
 
-    Y | CX | NY | B_N | N4 | EVAL | X | B | N1 | A_N | NY | A | N3
-    N1 | A | NY_N | A_N | N3 | VSS | NY_N | CX | Y_N
+    Y | CX | NY | B_N | N4 | EVAL | X | B | N1 | A_N | NY | A | N3 | A_N | NY_N | A | N1
+    N3 | VSS | NY_N | CX | Y_N
 
-The strips are not mirror images, but their outer ends are: Y | CX | NY | B_N
-on the left faces Y_N | CX | NY_N | VSS on the right, and the output stage is
-centred between the Y and Y_N columns, 0.02 um right of the cell centre. The
-inner part, from MN6 to the dummy MN14, is a mirror image about the middle of
-the gap between the strips when N1 and N3, and NY and NY_N, are exchanged.
-Only the gates of MN6 (B) and MN14 (VSS) differ there, so N1 and N3 each have
-one shared and one end diffusion of the same size.
+The strips are not mirror images, but their outer ends are: Y | CX | NY on the
+left faces Y_N | CX | NY_N on the right, and the output stage is centred
+between the Y and Y_N columns, 0.02 um right of the cell centre. N1 and N3
+each have one shared and one end diffusion of the same size, and NY and NY_N
+two shared ones.
+
+The A and A_N gates alternate (A_N, A, A_N, A), so each pair spans the same
+1.02 um. A_N is joined on poly above the strip and A below it, each 0.18 um
+past the middle gate of the other, so the two joins are mirror images about
+the strip and have the same GatPoly. The A_N pin hangs from its first gate on
+the pin row, and the A pin sits on its bar.
 
 MN8 stands on X as in the buffer, and its gate is one poly with MN11. EVAL
 runs on that poly to a riser at the left edge, and a twin riser with its own
@@ -67,22 +71,15 @@ poly stub stands at the right edge, each 3.35 um from the centre of the output
 stage, so Y and Y_N run beside the same EVAL metal. The CX gates step in to
 their line as mirror images.
 
-NY and NY_N are joined by Metal2 runs of the same length (2.74 um) on a track
-just above the contacts. N1 and N3 use two tracks above that, N1 at 6.60 um
-and N3 at 7.01 um, and all four of their risers end at the same height. The
-N1 run reaches 0.60 um left and 1.20 um right of its vias, so that it lies
-between the N3 run and the NY and NY_N runs. Without it, N3 coupled 0.15 fF to
-NY_N and 0.03 fF to NY. These two lengths were set with the rails deck and the
-energy bench.
-
-A is joined by a poly bridge under the gap between the strips, on the pin row,
-and A_N by a poly run above the strips, which passes under the N1 and N3
-risers. Poly below the pin row couples to the n-well, which is VPC: with the
-bridge at 5.12 um, A coupled 87 aF to VPC against 21 aF for A_N, and every
-vector with A high drew about 0.09 fJ more from VPC at 1.25 MHz. The A_N run is the longer
-of the two, so A and A_N differ in GatPoly (0.42 against 0.63 um2), which the
-rails deck reports. The dummy MN14 takes its gate up to a contact under the
-VSS rail, to the right of the gate to clear the N3 riser.
+NY and NY_N are joined by Metal2 runs of the same length (2.74 um) on the
+contact row. N1 climbs on Metal2 to a run over the VSS rail, and N3 runs on
+Metal1 at 6.94 um, below it, so the two cross only where N1 climbs. In the
+first redraw they ran side by side on Metal2 and coupled 0.62 fF, which alone
+cost 2.8 points of NED at 125 MHz. N1 reaches 0.55 um past its left via over
+the rail and has a 0.925 um spur over the NY_N run, and N3 reaches 0.10 um past
+its left riser. These lengths set N1 against N3 in the deck's sums and were
+chosen with the deck and the energy bench. The dummy MN14 takes its gate up to
+a contact under the VSS rail, to the right of the gate to clear the N3 riser.
 
 The XOR network (NY-A-N1, NY_N-A_N-N1, NY-A_N-N1_N, NY_N-A-N1_N, N1-B-X,
 N1_N-B_N-X) maps onto itself when the rails, N1 and N1_N, and B and B_N are
@@ -94,13 +91,27 @@ short strips at the ends::
 
 Each A_N device joins the rail of one half to the branch node of the other,
 so N1 and N1_N have to cross the cell. Two nets that are mirror images of each
-other cannot both cross the centre line on one layer, so the halves differ
-here: N1 and the short NY hop run on the lower of two Metal2 levels above the
-strip, and N1_N and the NY_N hop on the upper one. MN8 stands on X as in the
-buffer, and EVAL leaves its gate on a poly run to risers at both cell edges.
-The two A gates are joined by a Metal1 bar, which is the A pin, and the two
-A_N gates by a poly loop that passes below the n-well tap, with a pin pad on
-each gate. B and B_N have one pad each, under their gates.
+other cannot both cross the centre line on one layer, so the wiring is a
+mirror image everywhere except at the centre: N1 runs on the contact row and
+steps over there on Metal1, and N1_N steps over one level up on Metal2. N1
+carries a dummy riser and N1_N a dummy stub, each the twin of the other's
+crossing piece, so the two nets have the same metal on every layer. Both
+branch risers run up beside the NY and NY_N risers, and the crossing Metal1
+reaches 0.17 um past the branch contacts, so N1 couples to NY as much as the
+strip end couples it to NY_N. The NY and NY_N hops to the CX strips are mirror
+images on one Metal2 track at 7.0 um.
+
+Every A and A_N gate has its own pin pad on the pin row. Equal Metal1 drops
+run from the pads down to one poly bar for each net, between the n-well and
+the pins, A at 4.82 um and A_N at 5.215 um. The drops, bulges and contacts are
+the same for both nets, and the bar lengths and a thicker middle of the A bar
+give them the same GatPoly area and perimeter. Poly near the n-well edge still
+couples to VPC, and only the lower bar would see it, so a CX poly line runs
+under the A bar as a screen. It takes the CX coupling to the well instead,
+which is the same in every vector. The Metal1 on the CX pads reaches up to
+5.75 um, between the outer A_N drops and Y or Y_N. MN8 stands on X as in the
+buffer, EVAL leaves its gate on a poly run to risers at both cell edges, and
+B and B_N have one pad each, under their gates.
 
 The MUX2 network was found by ``python3 -m obrail.networks search
 cssal_mux2_1``. The search enumerates two-level networks, in which every device
@@ -155,39 +166,85 @@ Balance
 -------
 
 The rail-balance deck, the branch-symmetry check and the energy-balance bench
-judge every cell in ``signoff run`` (``doc/checks.rst`` and
-``doc/results.rst``). The AND is the one cell mended so far. Its first layout
-passed DRC and LVS, but its EVAL riser ran beside Y only, its A_N loop was
-longer than the A bridge and its Metal2 runs differed in length. It was
-redrawn as described under Networks, with the network and the schematic
-unchanged.
+judge every cell in ``signoff run`` (see Balance checks and Energy study). The
+cells were first drawn to pass DRC and LVS and then mended for balance, with
+their networks and schematics unchanged. Two findings shaped the mending. A
+coupling that the deck weighs equally can cost very different energy: on the
+extracted AND at 1.25 MHz each aF between the rising output rail and a high
+input, EVAL or CX costs 1.58 aJ, against 0.23 aJ to VSS. And input poly near
+the n-well couples to VPC, which costs 1.44 aJ per aF on every vector where
+that input is high, although the deck does not see it. The n-well band of the
+template therefore ends just above the n-well tap, at 4.55 um instead of
+5.26 um (Cell template), and the cells keep their input joins out of it.
+
+The tables give each mended cell at tt. A figure in the last column comes from
+the final ``signoff run`` of this change (rails, symmetry and energy benches);
+the earlier ones come from the ``signoff run`` on that layout, or from the
+bench commands where a column says so.
+
+===============================  ===================================  ===================================  ===================================
+``cssal_and2_1``                 first layout                         second layout (bench commands)       third layout
+===============================  ===================================  ===================================  ===================================
+width                            15 sites, 7.20 um                    15 sites, 7.20 um                    15 sites, 7.20 um
+deck, largest spread             14.55%, rising total, AB=11 vs 00    0.92%, rising total, AB=11 vs 10     0.87%, falling total, AB=00 vs 11
+deck, layers over limit          3 (A/A_N GatPoly, NY/NY_N M1, M2)    1 (A/A_N GatPoly)                    0
+NED 1.25 / 12.5 / 125 MHz        13.59 / 12.55 / 18.02%               0.65 / 0.63 / 10.84%                 0.77 / 0.64 / 8.87%
+===============================  ===================================  ===================================  ===================================
+
+The second layout gave the EVAL riser a twin and the NY and NY_N runs equal
+lengths. Two rows still missed: at 125 MHz the 0.62 fF between the N1 and N3
+runs cost 2.8 points of NED (the bench gave 8.05% with that capacitor taken
+out of a copy of the netlist), and A_N, joined above the strips, had half
+again the GatPoly of A. The third layout puts N1 over the rail and N3 on
+Metal1 (0.17 fF between them), alternates the A and A_N gates so that their
+joins are mirror images, and stands on the lowered n-well band, which took the
+coupling of A to VPC from 56.7 to 18.3 aF (A_N 16.2 and 6.4 aF).
 
 ===============================  ===================================  ===================================
-``cssal_and2_1`` at tt           first layout                         redrawn
+``cssal_xor2_1``                 first layout                         second layout
 ===============================  ===================================  ===================================
 width                            15 sites, 7.20 um                    15 sites, 7.20 um
-deck, largest spread             14.55%, rising total, AB=11 vs 00    0.92%, rising total, AB=11 vs 10
-deck, layers over limit          3 (A/A_N GatPoly, NY/NY_N M1, M2)    1 (A/A_N GatPoly)
-NED 1.25 / 12.5 / 125 MHz        13.59 / 12.55 / 18.02%               0.65 / 0.63 / 10.84%
+deck, largest spread             9.72%, rising total, AB=11 vs 00     0.75%, rising DISCHG, AB=00 vs 01
+deck, layers over limit          4                                    0
+NED 1.25 / 12.5 / 125 MHz        4.16 / 3.29 / 10.40%                 0.39 / 0.43 / 8.19%
 ===============================  ===================================  ===================================
 
-The first column comes from ``signoff run`` on the first layout, the second
-from ``python3 -m obrail.rails cssal_and2_1`` and ``python3 -m obrail.energy
-cssal_and2_1`` on the redrawn one. Two rows still miss. At 125 MHz the energy
-follows the previous vector, and the 0.62 fF between the N1 and N3 runs
-accounts for most of it: with that capacitor taken out of a copy of the
-extracted netlist the bench gives 8.05%. A/A_N still differ in GatPoly
-(0.42 against 0.63 um2), because A_N is joined above the strips and A on the
-pin row, and A poly any lower would couple to the n-well, which is VPC.
+In the first XOR, N1 and N1_N crossed the cell on two Metal2 levels, and the
+A_N loop ran under the n-well tap (0.40 fF to VPC against 0.14 fF for A). The
+second layout is the one under Networks. Its largest spread is the output
+stage's own, which every cell shares (below).
 
-In the XOR the output rails are as close as in the buffer, because the network
-strip is a mirror image. Its internal nodes are not: the upper Metal2 level
-passes over the source of MN8 and near the VSS rail, so N1_N couples 0.31 fF to
-VSS against 0.08 fF for N1, and the NY_N hop shows the same effect. The A_N loop
-runs under the VPC contact of the n-well tap and couples 0.40 fF to VPC, against
-0.14 fF for the A bar. Both have to be mended before the XOR's rails and NED
-rows can pass.
+===============================  ===================================  ===================================
+``cssal_mux2_1``                 first layout                         second layout
+===============================  ===================================  ===================================
+width                            15 sites, 7.20 um                    15 sites, 7.20 um
+deck, largest spread             1.52%, rising to active S, 000/011   1.40%, rising to active S, 000/011
+deck, layers over limit, cuts    2 (S/S_N GatPoly, Metal1), 1         2 (S/S_N GatPoly, Metal1), 1
+NED at tt                        no figure (bench fails)              no figure (bench fails)
+NED at T/2000 (bench commands)   2.32 / 1.94 / 3.59%                  1.51 / 1.25 / 3.28%
+===============================  ===================================  ===================================
 
-The MUX2 network is a mirror image with no crossing, and every network pair
-matches in the deck. Its select pair does not: S is a poly run with one pin on
-the centre line, while S_N has a pin on each gate joined on Metal1.
+The MUX2 is not mended. Its second layout only raises the S_N Metal1 run to
+5.14 um, clear of the n-well tap, and stands on the lowered band. S and S_N
+are still drawn differently: S is a poly run with one pin on the centre line,
+S_N a pin on each gate joined on Metal1, and S_N couples 46 aF to VPC against
+28 aF for S. A version with a pad on every select gate and both select lines
+on Metal2 runs across the cell matched S and S_N on every layer and gave
+0.90 / 0.78 / 3.85% (bench commands), but the S_N run on the pin row covered
+the B and B_N pins, and the block's router found no access point on them, so
+it was not kept. Its deck also read 4.64%, because the S_N run sat 0.47 um
+under the X run. The tt bench still fails at its half-step rerun: ngspice
+stops with "Timestep too small" at 506 ns of the 125 MHz run, where DISCHG
+reaches 0, VPC starts to rise and the output latch starts to resolve. It
+stopped there on the schematic too, with backward Euler, with tighter
+tolerances and with VSS tied to ground, and a cycle later when the DISCHG
+corner was moved by 0.1 ps.
+
+The output stage of every cell has one crossing, of its cross-coupled gates,
+and Y_N's wire runs nearer the DISCHG line than Y's, which runs under the EVAL
+line. The rising set therefore couples about 42 aF more to DISCHG when Y_N
+rises. In the buffer, whose totals are small, that is 1.27% and misses the
+limit. The crossing cannot be a mirror image, because a wire and its mirror
+image must meet on the centre line, and no second layer fits between the EVAL
+and DISCHG lines. A compensation in the shared output stage would move the
+Y side of the AND and XOR sums by the same 42 aF.

@@ -58,28 +58,27 @@ VSS and PMOS junctions the n-well, which is VPC in our cells.
 Results
 ~~~~~~~
 
-These figures come from ``signoff run`` on the cells as committed with the
-deck (the ``rails_*`` benches, reports in ``build/rails/``).
+These figures come from the final ``signoff run`` of the third AND layout,
+with the deck (the ``rails_*`` benches, reports in ``build/rails/``).
 
 =================  ==========  =========  ==========================================================
-Cell               cap (%)     layers     where the largest miss is
+Cell               cap (%)     layers     where the largest spread is
 =================  ==========  =========  ==========================================================
 ``cssal_buf_1``    1.27        0          rising set to DISCHG, 660.5 aF (A=0) against 618.9 aF (A=1)
-``cssal_and2_1``   0.92        1          rising total, 5.82 fF (AB=11) against 5.77 fF (AB=10)
-``cssal_xor2_1``   9.72        4          rising total, 5.85 fF (AB=11) against 5.28 fF (AB=00)
-``cssal_mux2_1``   1.52        2          rising set to the active S rail, 68.8 aF against 5.1 aF
+``cssal_and2_1``   0.87        0          falling total, 6.47 fF (AB=00) against 6.41 fF (AB=11)
+``cssal_xor2_1``   0.75        0          rising set to DISCHG, 668.1 aF (AB=00) against 626.0 aF (AB=01)
+``cssal_mux2_1``   1.40        2          rising set to the active S rail, 63.6 aF against 5.1 aF
 =================  ==========  =========  ==========================================================
 
 Every cell has equal cut counts on every named pair except the MUX2, whose S
 has one contact and S_N two. The AND's first layout measured 14.55%, with the
 rising set coupled 0.63 fF to EVAL at AB=11 and 0.04 fF in the other vectors,
-because its EVAL riser ran beside Y only. Redrawn with a twin riser and Metal2
-runs of equal length, it passes the capacitance row and misses only on the
-GatPoly of A and A_N (``doc/cells.rst``). In the XOR the spread comes from N1
-and N1_N, which cross the cell on two Metal2 levels. The buffer, a mirror image but for the
-cross-coupling of the output stage, misses the 1% limit by its coupling to
-DISCHG. The junction part of every set is the same in every vector in all four
-cells, so the spreads come from the wiring. Each miss stands on
+because its EVAL riser ran beside Y only, and the XOR's first layout 9.72%,
+from N1 and N1_N crossing the cell on two Metal2 levels. Both pass now (see
+Cells, Balance). The output stage's crossing gives every cell a rising-set
+spread of about 42 aF to DISCHG, which is 1.27% of the buffer's small totals
+and misses there. The junction part of every set is the same in every vector
+in all four cells, so the spreads come from the wiring. Each miss stands on
 ``signoff/pending`` with its figure.
 
 Two faults check the geometry half on the buffer. A Metal1 jog of 0.16 by
@@ -96,7 +95,10 @@ environment of its own (``build/kpex-venv``, about a minute). Its substrate is
 mapped to VSS and its n-well to VPC, as Magic does, and
 ``tests/test_extractors.py`` requires the two extractors to agree on the sense
 of every difference between the nets of a named pair wherever both exceed half
-the limit. They agree on every such line. klayout-pex gives 0.56 to 0.65 times
+the limit. On the AND's third layout they disagree on two small differences,
+both to VSS: A against A_N (Magic -11.3 aF, klayout-pex +3.7 aF) and NY
+against NY_N (+5.1 aF against -2.5 aF), each near half the limit. The test
+keeps both as listed misses. klayout-pex gives 0.56 to 0.65 times
 Magic's value on most large couplings, and about the same on couplings to VPC.
 The AND's EVAL riser shows in both.
 
@@ -122,6 +124,16 @@ Known limits, each kept as a test case:
   small network but which is 0.15% to 0.3% of the 3.3 fF to 6.7 fF totals of
   the drawn cells, under the 1% limit. The geometry half catches it as an
   Activ area miss only on a named pair.
+- The deck sums what the rising and falling sets couple to each line. It does
+  not compare what the two halves of an input pair couple to VPC, yet that
+  coupling draws power-clock energy on every vector where the input is high:
+  1.44 aJ per aF on the extracted AND at 1.25 MHz, found by adding 0.1 fF to a
+  copy of the netlist and rerunning the bench. An AND case with 40 aF from A
+  to VPC and none from A_N passes the deck and would move the NED by about 1%
+  (listed miss in the capacitance tests). The same measurement gives 1.58 aJ
+  per aF between the rising output rail and a high input, EVAL or CX, against
+  0.23 aJ per aF to VSS, so a spread that the deck weighs equally can cost
+  seven times more energy in one place than in another.
 
 Internal pairs
 ~~~~~~~~~~~~~~

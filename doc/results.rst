@@ -63,20 +63,20 @@ phase before them.
 ==========================  ==================  ==================
 Figure                      ideal sources       driven by buffers
 ==========================  ==================  ==================
-VPC NED (%)                 0.63                0.60
-VPC NSD (%)                 0.23                0.22
-Emin (fJ)                   7.539 (10 -> 10)    7.517 (11 -> 10)
-Emax (fJ)                   7.586 (10 -> 11)    7.562 (10 -> 11)
+VPC NED (%)                 0.64                0.59
+VPC NSD (%)                 0.28                0.25
+Emin (fJ)                   6.840 (01 -> 00)    6.828 (11 -> 00)
+Emax (fJ)                   6.884 (10 -> 11)    6.868 (00 -> 11)
 lowest high level (% VDD)   99.95               99.95
 ==========================  ==================  ==================
 
-Driven, the AND takes about 0.02 fJ less from its VPC a transition, and its
-NED stays under 1%. The buffers' VPC takes 8.43 to 8.65 fJ a transition (NED
-2.51%), and all lines of the driven run together have an NED of 2.55%. These
-figures come from one run of the command on the redrawn AND. On the AND's
-first layout the same run gave 12.84% driven against 12.55% with ideal
-sources, with the same grouping of energies, so that imbalance was the AND's
-own.
+Driven, the AND takes about 0.01 fJ less from its VPC a transition, and its
+NED stays under 1%. The buffers' VPC takes 7.84 to 8.02 fJ a transition (NED
+2.27%), and all lines of the driven run together have an NED of 1.48%. These
+figures come from one run of the command on the AND of the third layout, with
+both netlists extracted on the lowered n-well band. On the AND's first layout
+the same run gave 12.84% driven against 12.55% with ideal sources, with the
+same grouping of energies, so that imbalance was the AND's own.
 
 ``make plots`` draws the power-clock current of every cell over the whole
 walk at each rate, with the cycles of the worst and best transitions marked,

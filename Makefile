@@ -121,7 +121,7 @@ $(BLOCK).v build/block/template.tcl &: block/generate.py $(CONFIG) $(CELLS:%=net
 
 $(BLOCK).odb $(BLOCK).def &: $(BLOCK).v build/block/template.tcl block/flow.tcl block/block.tcl $(LEFS)
 	TECH_LEF=$(TECH_LEF) CELL_LEFS="build/lef/obrail_site.lef $(CELLS:%=build/lef/%.lef)" \
-	  NETLIST=$(BLOCK).v OUT=build/block openroad -exit -no_init -log build/block/flow.log block/flow.tcl > /dev/null
+	  NETLIST=$(BLOCK).v OUT=build/block THREADS=$(JOBS) openroad -exit -no_init -log build/block/flow.log block/flow.tcl > /dev/null
 	@test -f $(BLOCK).odb || { echo "block flow wrote no database, see build/block/flow.log" >&2; exit 1; }
 
 $(BLOCK).gds: $(BLOCK).def block/stream.py $(GDS)

@@ -1,6 +1,7 @@
 # Place and route the obrail block: openroad -exit -no_init block/flow.tcl
 #
-# Reads TECH_LEF, CELL_LEFS (site LEF first), NETLIST and OUT from the environment.
+# Reads TECH_LEF, CELL_LEFS (site LEF first), NETLIST and OUT from the environment,
+# and THREADS for the detailed router if set.
 
 foreach name {TECH_LEF CELL_LEFS NETLIST OUT} {
   if {![info exists ::env($name)]} {
@@ -66,6 +67,9 @@ place_pins -hor_layers Metal3 -ver_layers Metal4 -exclude left:* -exclude right:
 # routing
 set_routing_layers -signal Metal2-Metal5
 global_route -allow_congestion
+if {[info exists ::env(THREADS)]} {
+  set_thread_count $::env(THREADS)
+}
 detailed_route -output_drc $::env(OUT)/drt.rpt -verbose 0
 
 file mkdir $::env(OUT)

@@ -18,13 +18,13 @@ SITES = 15
 PORTS = "A A_N B B_N Y Y_N VPC DISCHG EVAL CX VSS"
 
 # rows (um)
-N1_VIA_Y = 6.50
+N1_VIA_Y = 6.54
 N1_RUN_Y = 7.35           # over the VSS rail
-N3_RUN_Y = 6.94
+N3_RUN_Y = 6.95
 A_N_RUN_Y = EVAL_Y        # A_N joined above the strip
 A_BAR_Y = 5.405           # A joined below it, as far from the strip
 TIE_Y = 7.17              # dummy gate contact to VSS
-RAIL_RUN_Y = 6.09         # NY and NY_N vias, just above the contacts
+RAIL_RUN_Y = 6.13         # NY and NY_N vias; lower leaves no room for pin vias below
 CX_JOG_Y = 4.80
 
 LEFT = 0.46               # Activ edge of the first strip

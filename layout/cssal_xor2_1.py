@@ -13,8 +13,9 @@ and the dummy stub of N1_N included, so the two nets carry the same metal.
 """
 
 from . import latch
-from .devices import input_pin, m1, m1_contact, poly, poly_contact, strip, via1
+from .devices import VIA, input_pin, m1, m1_contact, poly, poly_contact, strip, via1
 from .network import NETWORK_Y, PIN_Y, cx_gates, eval_risers, foot
+from .tech import RULES
 from .template import T
 
 SITES = 15
@@ -35,7 +36,7 @@ EVAL_X = 3.20
 
 # N1 and N1_N: runs on the contact row, the centre crossing one level up
 STEP_X = 0.455           # Metal2 step between the crossing and the runs
-LOW_Y = 6.08             # N1 crossing and both runs
+LOW_Y = 6.13             # N1 crossing and both runs, clear of pin vias below
 HIGH_Y = 6.55            # N1_N crossing
 END_VIA_Y = 6.13         # run vias over the end contacts
 
@@ -82,7 +83,11 @@ def crossing(canvas, c, side, level):
     to the centre line, a via, and Metal2 out to the step."""
     branch = c + side * (BRANCH_X + BRANCH_PAST)
     m1(canvas, branch, level, c, level)
-    via1(canvas, c, level)
+    # Via1 with its Metal1 endcaps along the crossing, so that the two
+    # crossing vias stack 0.42 um apart with the lower one clear of the pins
+    canvas.centered("Via1", c, level, VIA)
+    canvas.centered("Metal1", c, level, VIA + 2 * RULES["V1.c1"], VIA + 0.02)
+    canvas.centered("Metal2", c, level, VIA + 2 * RULES["M2.c1"], VIA + 0.01)
     step = c - side * STEP_X
     canvas.box("Metal2", min(c, step) - 0.10, level - 0.10, max(c, step) + 0.10, level + 0.10)
 

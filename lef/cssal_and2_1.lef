@@ -147,20 +147,20 @@ MACRO cssal_and2_1
       RECT 3.465 5.94 3.675 6.37 ;
       RECT 4.485 5.94 4.695 6.37 ;
       RECT 6.015 5.94 6.225 6.37 ;
-      RECT 2.98 5.95 3.14 6.355 ;
-      RECT 2.955 6.355 3.165 6.645 ;
-      RECT 5.02 5.95 5.18 6.355 ;
-      RECT 4.995 6.355 5.205 6.645 ;
-      RECT 4 5.95 4.16 6.86 ;
-      RECT 5.53 5.95 5.69 6.86 ;
-      RECT 3.9 6.86 5.69 7.02 ;
+      RECT 2.98 5.95 3.14 6.395 ;
+      RECT 2.955 6.395 3.165 6.685 ;
+      RECT 5.02 5.95 5.18 6.395 ;
+      RECT 4.995 6.395 5.205 6.685 ;
+      RECT 4 5.95 4.16 6.87 ;
+      RECT 5.53 5.95 5.69 6.87 ;
+      RECT 3.9 6.87 5.69 7.03 ;
     LAYER Metal2 ;
-      RECT 0.975 5.99 3.715 6.19 ;
-      RECT 4.06 5.99 6.8 6.19 ;
-      RECT 2.915 6.4 3.205 6.6 ;
-      RECT 4.175 6.4 5.245 6.6 ;
-      RECT 2.96 6.6 3.16 7.25 ;
-      RECT 5 6.6 5.2 7.25 ;
+      RECT 0.975 6.03 3.715 6.23 ;
+      RECT 4.06 6.03 6.8 6.23 ;
+      RECT 2.915 6.44 3.205 6.64 ;
+      RECT 4.175 6.44 5.245 6.64 ;
+      RECT 2.96 6.64 3.16 7.25 ;
+      RECT 5 6.64 5.2 7.25 ;
       RECT 2.41 7.25 5.2 7.45 ;
   END
 END cssal_and2_1

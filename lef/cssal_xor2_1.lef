@@ -160,24 +160,22 @@ MACRO cssal_xor2_1
       RECT 4.795 6.855 5.005 7.145 ;
       RECT 5.84 5.95 6 6.855 ;
       RECT 5.815 6.855 6.025 7.145 ;
-      RECT 2.68 5.95 2.94 6 ;
-      RECT 3.495 5.935 3.705 6 ;
-      RECT 2.56 6 3.705 6.16 ;
-      RECT 3.495 6.16 3.705 6.225 ;
-      RECT 2.68 6.16 2.94 7.16 ;
-      RECT 3.495 6.405 3.705 6.47 ;
+      RECT 2.68 5.95 2.94 6.05 ;
+      RECT 3.455 6.025 3.745 6.05 ;
+      RECT 2.56 6.05 3.745 6.21 ;
+      RECT 3.455 6.21 3.745 6.235 ;
+      RECT 2.68 6.21 2.94 7.16 ;
+      RECT 3.455 6.445 3.745 6.47 ;
       RECT 4.26 5.95 4.52 6.47 ;
-      RECT 3.495 6.47 4.64 6.63 ;
-      RECT 3.495 6.63 3.705 6.695 ;
+      RECT 3.455 6.47 4.64 6.63 ;
+      RECT 3.455 6.63 3.745 6.655 ;
       RECT 4.26 6.63 4.52 7.16 ;
     LAYER Metal2 ;
-      RECT 1.645 5.98 3.245 6.18 ;
-      RECT 1.645 6.18 1.935 6.23 ;
-      RECT 3.045 6.18 3.245 6.45 ;
+      RECT 1.645 6.03 3.245 6.23 ;
+      RECT 3.045 6.23 3.245 6.45 ;
       RECT 3.045 6.45 3.745 6.65 ;
-      RECT 3.455 5.98 5.555 6.18 ;
-      RECT 5.265 6.18 5.555 6.23 ;
-      RECT 3.955 6.18 4.155 6.65 ;
+      RECT 3.455 6.03 5.555 6.23 ;
+      RECT 3.955 6.23 4.155 6.65 ;
       RECT 1.135 6.9 2.445 7.1 ;
       RECT 4.755 6.9 6.065 7.1 ;
   END

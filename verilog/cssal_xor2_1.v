@@ -10,9 +10,9 @@ module cssal_xor2_1 (A, A_N, B, B_N, Y, Y_N, DISCHG, EVAL, CX);
   assign Y_N = ~(A_N ^ B_N);
 
   specify
-    (A => Y) = (0.6057, 0.1468);
-    (B => Y) = (0.6763, 0.1765);
+    (A => Y) = (0.6057, 0.1467);
+    (B => Y) = (0.6762, 0.1764);
     (A_N => Y_N) = (0.6067, 0.1467);
-    (B_N => Y_N) = (0.6764, 0.1766);
+    (B_N => Y_N) = (0.6765, 0.1766);
   endspecify
 endmodule

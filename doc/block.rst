@@ -50,14 +50,15 @@ and runs the kit's KLayout DRC and LVS on its GDS (its ``routed`` check). It
 does not check the block's timing, antennas or density. The detailed router
 ends with no violation, and the routed check passes.
 
-The detailed router needs most of the flow's time. Run alone, the flow took
-four and a half minutes, of which the router's last "stubborn tiles" iteration
-took three and a half to clear two violations, and eight and a half minutes
-while other jobs shared the machine. A run stopped after six iterations left
-two Metal2 shorts between the S input net (I2) and the Metal2 run that joins
-the X contacts of ``cssal_mux2_1`` in the top row, which lies 0.39 um above
-the S pin, with the CX line below it. Moving that run 0.3 um higher kept the
-cell clean in DRC and LVS, but the flow on it had not finished after five and
-a half minutes, so the change was not kept. The router's time is still to be
-understood. With the AND redrawn (``doc/cells.rst``) the flow took 91 s and
-98 s in the two last CI runs.
+The detailed router needs most of the flow's time, and it runs on as many
+threads as ``make`` has jobs (``THREADS``, the number of cores by default).
+Pin access decides how long it takes. Each input pin is reached through a
+Via1, a short Metal2 piece and a Via2 onto the lowest Metal3 track above the
+pin, and the cell's own Metal2 must keep 0.21 um from that piece. In the third
+AND and the second XOR, Metal2 runs 0.05 um lower than that made the router
+iterate on a few stubborn Metal2 spacing errors at the B pins for more than
+half an hour on one thread. With the runs raised, the flow took four minutes
+on eight threads and ended with no violation (one run here, with sign-off
+running beside it). A MUX2 whose S_N Metal2 run lay over the B and B_N pins
+left the router no access point at all (DRT-0073), so that version was not
+kept (Cells, Balance).

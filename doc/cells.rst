@@ -186,9 +186,9 @@ bench commands where a column says so.
 ``cssal_and2_1``                 first layout                         second layout (bench commands)       third layout
 ===============================  ===================================  ===================================  ===================================
 width                            15 sites, 7.20 um                    15 sites, 7.20 um                    15 sites, 7.20 um
-deck, largest spread             14.55%, rising total, AB=11 vs 00    0.92%, rising total, AB=11 vs 10     0.87%, falling total, AB=00 vs 11
+deck, largest spread             14.55%, rising total, AB=11 vs 00    0.92%, rising total, AB=11 vs 10     0.82%, falling total, AB=00 vs 11
 deck, layers over limit          3 (A/A_N GatPoly, NY/NY_N M1, M2)    1 (A/A_N GatPoly)                    0
-NED 1.25 / 12.5 / 125 MHz        13.59 / 12.55 / 18.02%               0.65 / 0.63 / 10.84%                 0.77 / 0.64 / 8.87%
+NED 1.25 / 12.5 / 125 MHz        13.59 / 12.55 / 18.02%               0.65 / 0.63 / 10.84%                 0.77 / 0.65 / 8.99%
 ===============================  ===================================  ===================================  ===================================
 
 The second layout gave the EVAL riser a twin and the NY and NY_N runs equal
@@ -196,7 +196,7 @@ lengths. Two rows still missed: at 125 MHz the 0.62 fF between the N1 and N3
 runs cost 2.8 points of NED (the bench gave 8.05% with that capacitor taken
 out of a copy of the netlist), and A_N, joined above the strips, had half
 again the GatPoly of A. The third layout puts N1 over the rail and N3 on
-Metal1 (0.17 fF between them), alternates the A and A_N gates so that their
+Metal1 (0.19 fF between them), alternates the A and A_N gates so that their
 joins are mirror images, and stands on the lowered n-well band, which took the
 coupling of A to VPC from 56.7 to 18.3 aF (A_N 16.2 and 6.4 aF).
 
@@ -204,15 +204,16 @@ coupling of A to VPC from 56.7 to 18.3 aF (A_N 16.2 and 6.4 aF).
 ``cssal_xor2_1``                 first layout                         second layout
 ===============================  ===================================  ===================================
 width                            15 sites, 7.20 um                    15 sites, 7.20 um
-deck, largest spread             9.72%, rising total, AB=11 vs 00     0.75%, rising DISCHG, AB=00 vs 01
+deck, largest spread             9.72%, rising total, AB=11 vs 00     0.81%, rising total, AB=11 vs 10
 deck, layers over limit          4                                    0
-NED 1.25 / 12.5 / 125 MHz        4.16 / 3.29 / 10.40%                 0.39 / 0.43 / 8.19%
+NED 1.25 / 12.5 / 125 MHz        4.16 / 3.29 / 10.40%                 0.49 / 0.50 / 8.24%
 ===============================  ===================================  ===================================
 
 In the first XOR, N1 and N1_N crossed the cell on two Metal2 levels, and the
 A_N loop ran under the n-well tap (0.40 fF to VPC against 0.14 fF for A). The
-second layout is the one under Networks. Its largest spread is the output
-stage's own, which every cell shares (below).
+second layout is the one under Networks. Its lower N1 run sits 0.21 um above
+the pin vias' Metal2 (Routed block), and A and A_N couple 8.7 and 3.6 aF to
+VPC.
 
 ===============================  ===================================  ===================================
 ``cssal_mux2_1``                 first layout                         second layout

@@ -65,8 +65,8 @@ with the deck (the ``rails_*`` benches, reports in ``build/rails/``).
 Cell               cap (%)     layers     where the largest spread is
 =================  ==========  =========  ==========================================================
 ``cssal_buf_1``    1.27        0          rising set to DISCHG, 660.5 aF (A=0) against 618.9 aF (A=1)
-``cssal_and2_1``   0.87        0          falling total, 6.47 fF (AB=00) against 6.41 fF (AB=11)
-``cssal_xor2_1``   0.75        0          rising set to DISCHG, 668.1 aF (AB=00) against 626.0 aF (AB=01)
+``cssal_and2_1``   0.82        0          falling total, 6.48 fF (AB=00) against 6.43 fF (AB=11)
+``cssal_xor2_1``   0.81        0          rising total, 5.61 fF (AB=11) against 5.56 fF (AB=10)
 ``cssal_mux2_1``   1.40        2          rising set to the active S rail, 63.6 aF against 5.1 aF
 =================  ==========  =========  ==========================================================
 

@@ -37,7 +37,9 @@ check took 186 s, the faults 84 s, logic 78 s and DRC 40 s. On its own, with
 nothing else on the machine, the characterisation took 276 s on two cores and
 84 s on eight.
 
-The detailed router's time varies: the block took between 91 s and eight and
-a half minutes in the runs made here (``doc/block.rst``).
+The detailed router's time varies with the cells' pin access (see Routed
+block). The table above is from the layouts before the third AND and second
+XOR; with them the block took four minutes on eight threads, against 91 to 98 s
+before.
 
 The plan gives CI 60 minutes on two cores; a whole run takes about 22.

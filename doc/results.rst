@@ -20,36 +20,37 @@ measured yet.
 Our cells
 ---------
 
-These figures come from the ``energy_*`` benches of one ``signoff run`` on the
-cells as committed, at tt (1.2 V, 25 C) and ss (1.08 V, 125 C). The schematic
-AND is the same bench on ``netlist/cssal_and2_1.spice``, run once at tt.
+These figures come from the ``energy_*`` benches of the final ``signoff run``
+of this change, on the cells as committed, at tt (1.2 V, 25 C) and ss (1.08 V,
+125 C). The schematic AND is the same bench on ``netlist/cssal_and2_1.spice``,
+run once at tt.
 
 ==========================  ======  =========================  =====================  =========================
 Cell                        Corner  NED 1.25 / 12.5 / 125 (%)  NSD (%)                NED all lines (%)
 ==========================  ======  =========================  =====================  =========================
-``cssal_buf_1``             tt      0.005 / 0.076 / 0.39       0.003 / 0.038 / 0.14   2.09 / 1.75 / 1.45
-``cssal_buf_1``             ss      0.004 / 0.106 / 1.95
-``cssal_and2_1``            tt      13.59 / 12.55 / 18.02      6.31 / 5.70 / 6.32     12.25 / 10.40 / 14.31
-``cssal_and2_1``            ss      13.23 / 11.98 / 26.05
-``cssal_xor2_1``            tt      4.16 / 3.29 / 10.40        1.64 / 1.28 / 3.51     10.76 / 8.69 / 15.31
-``cssal_xor2_1``            ss      3.77 / 2.85 / 17.28
+``cssal_buf_1``             tt      0.012 / 0.109 / 0.45       0.006 / 0.054 / 0.16   2.08 / 1.76 / 1.49
+``cssal_buf_1``             ss      0.023 / 0.142 / 2.08
+``cssal_and2_1``            tt      0.77 / 0.65 / 8.99         0.33 / 0.27 / 2.80     2.30 / 1.94 / 10.50
+``cssal_and2_1``            ss      0.87 / 0.63 / 15.16
+``cssal_xor2_1``            tt      0.49 / 0.50 / 8.24         0.20 / 0.22 / 3.29     2.64 / 2.06 / 11.15
+``cssal_xor2_1``            ss      0.48 / 0.53 / 14.36
 ``cssal_mux2_1``            tt      no figure (below)
-``cssal_mux2_1``            ss      2.28 / 1.82 / 7.27
+``cssal_mux2_1``            ss      1.53 / 1.19 / 7.48
 schematic ``cssal_and2_1``  tt      0.047 / 0.067 / 6.67       0.021 / 0.028 / 1.89   3.59 / 3.26 / 6.98
 ==========================  ======  =========================  =====================  =========================
 
-The buffer, drawn as a mirror image, meets every NED row. The AND misses by
-more than ten times its limit at every rate, although its schematic is under
-0.1% at 1.25 and 12.5 MHz, because its layout is not balanced: the
-rail-balance deck finds EVAL coupled 0.63 fF to the rising set at AB = 11 and
-0.04 fF in the other vectors (``doc/checks.rst``). The XOR misses by its N1 and
-N1_N runs. At ss and 125 MHz every NED grows, as the review of the plan found.
-The energies of the control lines and of the inputs come out negative in every
-cell, so these lines take back more than they give in a cycle; this is
-measured and not yet explained. The MUX2 has no tt figure because its rerun at
-half the step (T/4000) aborts at 125 MHz with "Timestep too small" at 506 ns,
-the failure that sets the step rule of T/2000. The bench fails the whole run
-then, and its runs at T/2000 give 2.32%, 1.94% and 3.59%.
+The buffer, AND and XOR meet every NED row at tt. The AND and XOR got there by
+the redraws under Cells, Balance: their first layouts measured 13.59 / 12.55 /
+18.02% and 4.16 / 3.29 / 10.40%. At 125 MHz the energy also depends on the
+previous vector, and the AND stays 2.3 points above its schematic. At ss and
+125 MHz every NED grows, as the review of the plan found. The energies of the
+control lines and of the inputs come out negative in every cell, so these
+lines take back more than they give in a cycle; this is measured and not yet
+explained. The MUX2 has no tt figure because its rerun at half the step
+(T/4000) stops at 125 MHz with "Timestep too small" at 506 ns (Cells,
+Balance). The bench fails the whole run then, and its runs at T/2000 give
+1.51%, 1.25% and 3.28%, over the limit at the two low rates, because its S and
+S_N are drawn differently.
 
 Driven by real buffers
 ----------------------
@@ -63,18 +64,18 @@ phase before them.
 ==========================  ==================  ==================
 Figure                      ideal sources       driven by buffers
 ==========================  ==================  ==================
-VPC NED (%)                 0.64                0.59
-VPC NSD (%)                 0.28                0.25
-Emin (fJ)                   6.840 (01 -> 00)    6.828 (11 -> 00)
-Emax (fJ)                   6.884 (10 -> 11)    6.868 (00 -> 11)
+VPC NED (%)                 0.65                0.59
+VPC NSD (%)                 0.27                0.24
+Emin (fJ)                   6.852 (01 -> 00)    6.840 (11 -> 00)
+Emax (fJ)                   6.897 (10 -> 11)    6.881 (00 -> 11)
 lowest high level (% VDD)   99.95               99.95
 ==========================  ==================  ==================
 
 Driven, the AND takes about 0.01 fJ less from its VPC a transition, and its
 NED stays under 1%. The buffers' VPC takes 7.84 to 8.02 fJ a transition (NED
-2.27%), and all lines of the driven run together have an NED of 1.48%. These
-figures come from one run of the command on the AND of the third layout, with
-both netlists extracted on the lowered n-well band. On the AND's first layout
+2.27%), and all lines of the driven run together have an NED of 1.53%. These
+figures come from one run of the command on the netlists that the final
+extraction of this change wrote, with the AND of the third layout. On the AND's first layout
 the same run gave 12.84% driven against 12.55% with ideal sources, with the
 same grouping of energies, so that imbalance was the AND's own.
 
@@ -89,9 +90,9 @@ Cross-checks
 =======================================================  ==========  ==========  ==========
 Check                                                    buffer      AND         XOR
 =======================================================  ==========  ==========  ==========
-ngspice's integral against our trapezoid sum (%)         0.023       0.018       0.017
-largest change of an NED at half the step, tt (points)   0.013       0.022       0.022
-lowest high level of a rail in hold, tt and ss (% VDD)   98.93       98.76       98.83
+ngspice's integral against our trapezoid sum (%)         0.023       0.016       0.015
+largest change of an NED at half the step, tt (points)   0.012       0.006       0.006
+lowest high level of a rail in hold, tt and ss (% VDD)   98.93       98.83       98.73
 =======================================================  ==========  ==========  ==========
 
 ``tests/test_energy.py`` holds the integration against two hand values on an

@@ -237,9 +237,11 @@ it was not kept. Its deck also read 4.64%, because the S_N run sat 0.47 um
 under the X run. The tt bench still fails at its half-step rerun: ngspice
 stops with "Timestep too small" at 506 ns of the 125 MHz run, where DISCHG
 reaches 0, VPC starts to rise and the output latch starts to resolve. It
-stopped there on the schematic too, with backward Euler, with tighter
-tolerances and with VSS tied to ground, and a cycle later when the DISCHG
-corner was moved by 0.1 ps.
+stops there on the schematic as well. On the extracted netlist it also stopped
+there with backward Euler and with tighter tolerances, and a cycle later with
+the DISCHG corner moved by 0.1 ps. With VSS tied to ground instead of a 0 V
+source the schematic finished, but the extracted netlist stopped at the same
+instant on the S_N source.
 
 The output stage of every cell has one crossing, of its cross-coupled gates,
 and Y_N's wire runs nearer the DISCHG line than Y's, which runs under the EVAL

@@ -57,8 +57,8 @@ Via1, a short Metal2 piece and a Via2 onto the lowest Metal3 track above the
 pin, and the cell's own Metal2 must keep 0.21 um from that piece. In the third
 AND and the second XOR, Metal2 runs 0.05 um lower than that made the router
 iterate on a few stubborn Metal2 spacing errors at the B pins for more than
-half an hour on one thread. With the runs raised, the flow took four minutes
-on eight threads and ended with no violation (one run here, with sign-off
-running beside it). A MUX2 whose S_N Metal2 run lay over the B and B_N pins
+half an hour on one thread. With the runs raised, the flow ended with no violation
+on eight threads in four minutes with nothing else on the machine, and in six
+within a whole ``.ci/run``. A MUX2 whose S_N Metal2 run lay over the B and B_N pins
 left the router no access point at all (DRT-0073), so that version was not
 kept (Cells, Balance).

@@ -39,7 +39,9 @@ nothing else on the machine, the characterisation took 276 s on two cores and
 
 The detailed router's time varies with the cells' pin access (see Routed
 block). The table above is from the layouts before the third AND and second
-XOR; with them the block took four minutes on eight threads, against 91 to 98 s
-before.
+XOR. With them a whole ``.ci/run`` on all eight cores took 20 min 50 s, of
+which ``make test`` took 294 s and ``make`` 956 s, the block about six minutes
+and the ``signoff run`` about ten (one run, in a fresh clone with an empty
+HOME).
 
 The plan gives CI 60 minutes on two cores; a whole run takes about 22.

@@ -44,4 +44,5 @@ which ``make test`` took 294 s and ``make`` 956 s, the block about six minutes
 and the ``signoff run`` about ten (one run, in a fresh clone with an empty
 HOME).
 
-The plan gives CI 60 minutes on two cores; a whole run takes about 22.
+The plan gives CI 60 minutes on two cores. A whole run took about 22 on two
+cores before the third AND; it has not been measured on two cores since.

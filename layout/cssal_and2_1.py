@@ -45,7 +45,8 @@ NY_N_RUN_LEFT = 4.06
 N1_RUN_PAST = 0.55        # N1 over the rail, beyond its left via
 N1_SPUR = 0.925           # N1 over the NY_N run, left of its right via
 N3_RUN_PAST = 0.10        # N3 beyond its left riser
-A_PIN_PAST = 0.105        # A pin beyond MN5
+
+A_PIN_PAST = 0.105        # A pin on its bar, beyond MN5
 
 
 # left to right: each gate or contact and its distance from the one before

@@ -107,9 +107,9 @@ def draw(canvas, width):
     poly(canvas, c, S_RUN_Y, c, PIN_Y)
     input_pin(canvas, "S", c, PIN_Y)
 
-    # S_N: a pin pad on each outer gate, joined on Metal1 across the S run.
-    # The run is kept as high as the pins allow, because any lower it couples
-    # to the well tap (VPC) and to the Y and Y_N wiring of the output stage.
+    # S_N: a pin pad on each outer gate, joined on Metal1 across the S run,
+    # as high as the pins allow to keep it away from the n-well (VPC) and the
+    # output stage's Y and Y_N wiring
     for side in (-1, 1):
         pin = c + side * S_N_PIN_X
         poly(canvas, c + side * S_N_GATE, NETWORK_Y - 0.18, c + side * S_N_GATE, PIN_Y)

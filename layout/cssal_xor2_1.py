@@ -13,9 +13,8 @@ and the dummy stub of N1_N included, so the two nets carry the same metal.
 """
 
 from . import latch
-from .devices import VIA, input_pin, m1, m1_contact, poly, poly_contact, strip, via1
+from .devices import input_pin, m1, m1_contact, poly, poly_contact, strip, via1
 from .network import NETWORK_Y, PIN_Y, cx_gates, eval_risers, foot
-from .tech import RULES
 from .template import T
 
 SITES = 15
@@ -36,9 +35,8 @@ EVAL_X = 3.20
 
 # N1 and N1_N: runs on the contact row, the centre crossing one level up
 STEP_X = 0.455           # Metal2 step between the crossing and the runs
-LOW_Y = 6.13             # N1 crossing and both runs, clear of pin vias below
+LOW_Y = 6.13             # N1 crossing, both runs and their end vias, clear of pin vias below
 HIGH_Y = 6.55            # N1_N crossing
-END_VIA_Y = 6.13         # run vias over the end contacts
 
 # Both branch risers run up beside the NY and NY_N risers, and the crossing
 # Metal1 reaches past the branch contacts. This couples N1 to NY as much as
@@ -83,11 +81,9 @@ def crossing(canvas, c, side, level):
     to the centre line, a via, and Metal2 out to the step."""
     branch = c + side * (BRANCH_X + BRANCH_PAST)
     m1(canvas, branch, level, c, level)
-    # Via1 with its Metal1 endcaps along the crossing, so that the two
-    # crossing vias stack 0.42 um apart with the lower one clear of the pins
-    canvas.centered("Via1", c, level, VIA)
-    canvas.centered("Metal1", c, level, VIA + 2 * RULES["V1.c1"], VIA + 0.02)
-    canvas.centered("Metal2", c, level, VIA + 2 * RULES["M2.c1"], VIA + 0.01)
+    # Metal1 endcaps along the crossing, so that the two crossing vias stack
+    # 0.42 um apart with the lower one clear of the pins
+    via1(canvas, c, level, metal1_along="x")
     step = c - side * STEP_X
     canvas.box("Metal2", min(c, step) - 0.10, level - 0.10, max(c, step) + 0.10, level + 0.10)
 
@@ -143,9 +139,9 @@ def draw(canvas, width):
         step, end = c + side * STEP_X, c + side * END_X
         canvas.box("Metal2", min(step - 0.10 * side, end + 0.145 * side), LOW_Y - 0.10,
                    max(step - 0.10 * side, end + 0.145 * side), LOW_Y + 0.10)
-        # the via sits a little high and its Metal1 reaches up, to keep 0.18 um
-        # from the A_N pin pad and to meet the Metal1 minimum area
-        via1(canvas, end, END_VIA_Y)
+        # the Metal1 under the via stops 0.18 um above the A_N pin pad and
+        # reaches up for the Metal1 minimum area
+        via1(canvas, end, LOW_Y)
         canvas.box("Metal1", end - 0.105, contact_y - 0.13, end + 0.105, contact_y + 0.30)
 
     # EVAL out to both edges, CX gates down onto their line

@@ -120,8 +120,11 @@ def line_contact(canvas, x, y):
     canvas.box("Metal1", x - 0.105, y - 0.225, x + 0.105, y + 0.225)
 
 
-def via1(canvas, x, y):
-    """Via1 with its enclosures: Metal1 ends along y, Metal2 along x."""
+def via1(canvas, x, y, metal1_along="y"):
+    """Via1 with its enclosures: Metal1 ends along y (or x), Metal2 along x."""
     canvas.centered("Via1", x, y, VIA)
-    canvas.centered("Metal1", x, y, VIA + 0.02, VIA + 2 * RULES["V1.c1"])
+    if metal1_along == "x":
+        canvas.centered("Metal1", x, y, VIA + 2 * RULES["V1.c1"], VIA + 0.02)
+    else:
+        canvas.centered("Metal1", x, y, VIA + 0.02, VIA + 2 * RULES["V1.c1"])
     canvas.centered("Metal2", x, y, VIA + 2 * RULES["M2.c1"], VIA + 0.01)

@@ -43,8 +43,7 @@ def test_pairs_by_name(cell):
 
 
 # Differences that the two extractors see with opposite signs on the third
-# layout of the AND. Both are small next to the nets' totals, which is where
-# the 2.5D engine and Magic's fringe model part ways.
+# layout of the AND, each near half the limit. Why they part ways is not known.
 DISAGREE = {
     ("cssal_and2_1", "A"): "A/A_N to VSS: Magic -11.30 aF, klayout-pex +3.71 aF (half-limits 2.30 and 1.92 aF)",
     ("cssal_and2_1", "NY"): "NY/NY_N to VSS: Magic +5.11 aF, klayout-pex -2.47 aF (half-limits 3.77 and 2.43 aF)",

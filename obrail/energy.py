@@ -1,6 +1,7 @@
 """Energy-balance bench: the power-clock energy of every input transition of a CSSAL cell."""
 
 import argparse
+import math
 import os
 import re
 import sys
@@ -12,13 +13,19 @@ from pathlib import Path
 
 import numpy as np
 
-from obrail import function, merit, ngspice, phases
+from obrail import function, merit, ngspice, paths, phases
 
 ROOT = Path(__file__).resolve().parent.parent
 
 # power-clock rates by the tag used in figure names
 RATES = {"1p25": 1.25e6, "12p5": 12.5e6, "125": 125e6}
 STEPS_PER_PERIOD = 2000
+
+# ngspice keeps time in a double, and once one unit in its last place exceeds
+# about five minimum steps (1e-11 of the maximum step) it stops with "Timestep
+# too small" at a harmless corner. That first happens past 2.25e5 maximum
+# steps, so longer walks are cut into transients of at most MAX_STEPS.
+MAX_STEPS = 180_000
 CONTROL_LINES = ("EVAL", "CX", "DISCHG")
 PROBES = ("v(Y)", "v(Y_N)", "i(VVPC)")
 
@@ -38,6 +45,7 @@ class Corner:
     process: str = function.CORNER
     vdd: float = function.VDD
     temperature: float = function.TEMPERATURE
+    header: Path | None = None
 
 
 @dataclass
@@ -124,10 +132,12 @@ class Result:
 def corner_from_environment() -> Corner:
     environment = os.environ
     name = environment.get("SIGNOFF_CORNER") or function.CORNER
+    header = environment.get("SIGNOFF_HEADER")
     return Corner(name=name,
                   process=environment.get("SIGNOFF_PROCESS") or name,
                   vdd=float(environment.get("SIGNOFF_VDD") or function.VDD),
-                  temperature=float(environment.get("SIGNOFF_TEMP") or function.TEMPERATURE))
+                  temperature=float(environment.get("SIGNOFF_TEMP") or function.TEMPERATURE),
+                  header=Path(header) if header else None)
 
 
 def sequence(cell: str) -> list[tuple[int, ...]]:
@@ -209,7 +219,7 @@ def evaluate(vectors: Path, log: str, groups: Sequence[str], period: float, cycl
 
 def integrate(circuit: str, groups: Mapping[str, Sequence[str]], period: float, cycles: int,
               max_step: float, folder: Path, *, includes: Sequence[Path] = (), corner: str = "tt",
-              temperature: float = 25.0, probes: Sequence[str] = (),
+              temperature: float = 25.0, probes: Sequence[str] = (), header: Path | None = None,
               title: str = "obrail energy") -> Integrals:
     """Run one transient and integrate the power that each group of sources delivers, cycle by cycle."""
     for path in includes:
@@ -225,7 +235,7 @@ def integrate(circuit: str, groups: Mapping[str, Sequence[str]], period: float, 
     names = [f"p_{group}" for group in groups] + list(probes)
     text = ngspice.deck(circuit, names, stop, max_step, includes=includes, corner=corner,
                         temperature=temperature, max_points=max_points, title=title,
-                        control=power_lines(groups, period, cycles))
+                        control=power_lines(groups, period, cycles), header=header)
     log = ngspice.run_deck(text, folder, bound=max_points)
     return evaluate(folder / ngspice.VECTORS, log, list(groups), period, cycles, probes)
 
@@ -247,13 +257,50 @@ def circuit(cell: str, period: float, vdd: float, vectors: Sequence[Sequence[int
     return "\n".join(lines) + "\n"
 
 
+def pieces(walk: Sequence[tuple[int, ...]], steps_per_cycle: int,
+           limit: int = MAX_STEPS) -> list[list[tuple[int, ...]]]:
+    """The walk cut into walks of at most limit maximum steps and of near-equal length.
+
+    Each piece starts with a setup cycle of the vector before its first
+    transition, so consecutive pieces share one vector.
+    """
+    cycles = limit // steps_per_cycle
+    if cycles < 2:
+        raise ValueError(f"a transient of {limit} maximum steps holds no setup cycle and transition "
+                         f"at {steps_per_cycle} steps a cycle")
+    transitions = len(walk) - 1
+    if transitions < 1:
+        raise ValueError("the walk holds no transition")
+    count = math.ceil(transitions / (cycles - 1))
+    size = math.ceil(transitions / count)
+    return [list(walk[start:min(start + size, transitions) + 1]) for start in range(0, transitions, size)]
+
+
 def run_rate(cell: str, netlist: Path, rate: str, corner: Corner, folder: Path,
-             divider: int = 1) -> RateRun:
-    """One run of the whole de Bruijn walk at one rate; divider shortens the step."""
-    walk = sequence(cell)
+             divider: int = 1, limit: int = MAX_STEPS) -> RateRun:
+    """Every transition of the de Bruijn walk at one rate; divider shortens the step."""
     period = 1 / RATES[rate]
-    return run_walk(cell, walk, circuit(cell, period, corner.vdd, walk), line_groups(cell), [netlist],
-                    rate, corner, folder, divider, title=f"{cell} energy at {RATES[rate] / 1e6:g} MHz")
+    parts = pieces(sequence(cell), STEPS_PER_PERIOD * divider, limit)
+    runs = []
+    for index, walk in enumerate(parts):
+        where = folder if len(parts) == 1 else folder / f"part{index + 1}"
+        title = f"{cell} energy at {RATES[rate] / 1e6:g} MHz" + \
+            (f", part {index + 1} of {len(parts)}" if len(parts) > 1 else "")
+        runs.append(run_walk(cell, walk, circuit(cell, period, corner.vdd, walk), line_groups(cell),
+                             [netlist], rate, corner, where, divider, title=title))
+    return join(runs, folder)
+
+
+def join(runs: Sequence[RateRun], folder: Path) -> RateRun:
+    """One run made of the transitions of its pieces, in order."""
+    first = runs[0]
+    return RateRun(rate=first.rate, period=first.period, max_step=first.max_step,
+                   names=[name for run in runs for name in run.names],
+                   energies={group: np.concatenate([run.energies[group] for run in runs])
+                             for group in first.energies},
+                   integ_error=max(run.integ_error for run in runs),
+                   highs=np.concatenate([run.highs for run in runs]),
+                   seconds=sum(run.seconds for run in runs), folder=Path(folder))
 
 
 def run_walk(cell: str, walk: Sequence[tuple[int, ...]], text: str, groups: Mapping[str, Sequence[str]],
@@ -262,10 +309,14 @@ def run_walk(cell: str, walk: Sequence[tuple[int, ...]], text: str, groups: Mapp
     _, logic = function.CELLS[cell]
     period = 1 / RATES[rate]
     max_step = period / (STEPS_PER_PERIOD * divider)
+    if len(walk) * STEPS_PER_PERIOD * divider > MAX_STEPS:
+        raise ValueError(f"a walk of {len(walk)} cycles at {STEPS_PER_PERIOD * divider} steps a cycle "
+                         f"is over the {MAX_STEPS} maximum steps of one transient")
 
     start = time.monotonic()
     integrals = integrate(text, groups, period, len(walk), max_step, folder, includes=includes,
-                          corner=corner.process, temperature=corner.temperature, probes=PROBES, title=title)
+                          corner=corner.process, temperature=corner.temperature, probes=PROBES,
+                          header=corner.header, title=title)
     seconds = time.monotonic() - start
 
     # cycle 0 only sets up the first vector
@@ -541,7 +592,7 @@ def main(argv: Sequence[str] | None = None) -> int:
     parser.add_argument("--buffer-netlist", type=Path,
                         help=f"netlist of {BUFFER} for --driven, default build/extracted/{BUFFER}.spice")
     parser.add_argument("--ned-limit", type=float, help="fail when the NED of a rate is over this many percent")
-    parser.add_argument("--report", type=Path, help="default: build/energy/CELL_CORNER.txt")
+    parser.add_argument("--report", type=Path, help="default: $SIGNOFF_DIR/CELL_CORNER_energy.txt, else build/energy/CELL_CORNER.txt")
     parser.add_argument("--jobs", type=int, default=os.cpu_count() or 1)
     arguments = parser.parse_args(argv)
 
@@ -556,9 +607,7 @@ def main(argv: Sequence[str] | None = None) -> int:
     if arguments.driven:
         return main_driven(arguments, corner, netlist)
 
-    report = arguments.report or ROOT / "build" / "energy" / f"{cell}_{corner.name}.txt"
-    work = Path(os.environ["SIGNOFF_DIR"]) / "energy" if os.environ.get("SIGNOFF_DIR") else \
-        report.with_suffix("")
+    report, work = paths.run_folders("energy", f"{cell}_{corner.name}", arguments.report)
     rates = [arguments.rate] if arguments.rate else list(RATES)
 
     # The step is checked at the typical corner alone, where its row binds.
@@ -581,9 +630,7 @@ def main_driven(arguments: argparse.Namespace, corner: Corner, netlist: Path) ->
     cell = arguments.cell
     rate = arguments.rate or DRIVEN_RATE
     buffer_netlist = arguments.buffer_netlist or ROOT / "build" / "extracted" / f"{BUFFER}.spice"
-    report = arguments.report or ROOT / "build" / "energy" / f"{cell}_{corner.name}_driven.txt"
-    work = Path(os.environ["SIGNOFF_DIR"]) / "energy_driven" if os.environ.get("SIGNOFF_DIR") else \
-        report.with_suffix("")
+    report, work = paths.run_folders("energy", f"{cell}_{corner.name}_driven", arguments.report)
 
     try:
         result = driven(cell, netlist, buffer_netlist, corner, work, rate=rate, jobs=arguments.jobs)

@@ -46,10 +46,19 @@ def model_library(corner: str) -> str:
 
 def deck(circuit: str, probes: Sequence[str], stop: float, max_step: float, *,
          includes: Sequence[Path] = (), corner: str = "tt", temperature: float = 25.0,
-         max_points: int, title: str = "obrail bench", control: Sequence[str] = ()) -> str:
-    lines = [f"* {title}", model_library(corner)]
+         max_points: int, title: str = "obrail bench", control: Sequence[str] = (),
+         header: Path | None = None) -> str:
+    """A transient deck; a header (signoff's models, seed and temperature) stands in for the corner's own."""
+    if header is None:
+        lines = [f"* {title}", model_library(corner)]
+    else:
+        if not Path(header).is_file():
+            raise SimulationError(f"{header}: model header not found")
+        lines = [f"* {title}", f".include {Path(header).resolve()}"]
     lines += [f".include {Path(path).resolve()}" for path in includes]
-    lines += [f".temp {temperature:g}", "", circuit.rstrip(), ""]
+    if header is None:
+        lines.append(f".temp {temperature:g}")
+    lines += ["", circuit.rstrip(), ""]
 
     # ngspice pauses the run after max_points accepted time points, so a
     # collapsing time step ends in a short vector file instead of a hang.

@@ -11,7 +11,7 @@ import sys
 from collections.abc import Sequence
 from pathlib import Path
 
-from obrail import capacitance, geometry
+from obrail import capacitance, geometry, paths
 
 ROOT = Path(__file__).resolve().parent.parent
 
@@ -45,7 +45,7 @@ def main(argv: Sequence[str] | None = None) -> int:
     parser.add_argument("--schematic", type=Path, help="default: netlist/CELL.spice")
     parser.add_argument("--netlist", type=Path,
                         help="netlist with parasitics; default: $SIGNOFF_NETLIST, else build/extracted/CELL.spice")
-    parser.add_argument("--report", type=Path, help="default: build/rails/CELL.txt")
+    parser.add_argument("--report", type=Path, help="default: $SIGNOFF_DIR/CELL_rails.txt, else build/rails/CELL.txt")
     arguments = parser.parse_args(argv)
 
     cell = arguments.cell
@@ -53,9 +53,7 @@ def main(argv: Sequence[str] | None = None) -> int:
     schematic = arguments.schematic or ROOT / "netlist" / f"{cell}.spice"
     netlist = arguments.netlist or Path(os.environ.get("SIGNOFF_NETLIST") or
                                         ROOT / "build" / "extracted" / f"{cell}.spice")
-    report = arguments.report or ROOT / "build" / "rails" / f"{cell}.txt"
-    # signoff runs a bench at each corner at once, so each run needs its own LVS folder
-    work = Path(os.environ["SIGNOFF_DIR"]) / "rails" if os.environ.get("SIGNOFF_DIR") else report.parent / cell
+    report, work = paths.run_folders("rails", cell, arguments.report)
 
     try:
         figures, lines = run(cell, gds, schematic, netlist, work)

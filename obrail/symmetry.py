@@ -19,7 +19,7 @@ from pathlib import Path
 import networkx as nx
 from networkx.algorithms import isomorphism
 
-from obrail import capacitance, geometry, networks
+from obrail import capacitance, geometry, networks, paths
 from obrail.function import CELLS
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -229,13 +229,13 @@ def main(argv: Sequence[str] | None = None) -> int:
     parser.add_argument("--schematic", type=Path, help="default: netlist/CELL.spice")
     parser.add_argument("--netlist", type=Path,
                         help="netlist with parasitics; default: $SIGNOFF_NETLIST, else build/extracted/CELL.spice")
-    parser.add_argument("--report", type=Path, help="default: build/symmetry/CELL.txt")
+    parser.add_argument("--report", type=Path, help="default: $SIGNOFF_DIR/CELL_symmetry.txt, else build/symmetry/CELL.txt")
     arguments = parser.parse_args(argv)
 
     cell = arguments.cell
     gds = arguments.gds or ROOT / "build" / "gds" / f"{cell}.gds"
     schematic = arguments.schematic or ROOT / "netlist" / f"{cell}.spice"
-    report = arguments.report or ROOT / "build" / "symmetry" / f"{cell}.txt"
+    report, work = paths.run_folders("symmetry", cell, arguments.report)
     netlist = arguments.netlist or Path(os.environ.get("SIGNOFF_NETLIST") or
                                         ROOT / "build" / "extracted" / f"{cell}.spice")
 
@@ -243,8 +243,6 @@ def main(argv: Sequence[str] | None = None) -> int:
         for path in (gds, schematic):
             if not path.is_file():
                 raise SymmetryError(f"{path} not found")
-        # signoff runs a bench at each corner at once, so each run needs its own LVS folder
-        work = Path(os.environ["SIGNOFF_DIR"]) / "symmetry" if os.environ.get("SIGNOFF_DIR") else report.parent / cell
         lvsdb = geometry.run_lvs(gds, schematic, cell, work)
         devices = layout_devices(lvsdb, cell)
         same_devices(devices, netlist, cell)

@@ -151,6 +151,98 @@ def test_walk_makes_every_transition_once(cell, count):
     assert f"{len(walk) * PERIOD:.9g} 0)" in sources.replace("\n+ ", " ")
 
 
+# models from signoff's header
+
+def header_file(folder, section, seed=1, temperature=25):
+    library = ngspice.pdk_root() / ngspice.KIT / "libs.tech/ngspice/models/cornerMOSlv.lib"
+    path = folder / f"header_{section}_{seed}.spice"
+    path.write_text(f"* signoff-like header\n.lib {library} {section}\n.option seed={seed}\n"
+                    f".temp {temperature}\n.param vdd=1.2\n")
+    return path
+
+
+def test_header_stands_in_for_the_models_and_temperature(tmp_path):
+    header = header_file(tmp_path, "mos_tt")
+    text = ngspice.deck("V1 a 0 1", ["v(a)"], 1e-9, 1e-12, max_points=10, header=header)
+    assert f".include {header.resolve()}" in text
+    assert "cornerMOSlv.lib" not in text and ".temp" not in text
+
+    with pytest.raises(ngspice.SimulationError, match="model header not found"):
+        ngspice.deck("V1 a 0 1", ["v(a)"], 1e-9, 1e-12, max_points=10, header=tmp_path / "absent.spice")
+
+
+def test_corner_takes_the_header_from_signoff(monkeypatch, tmp_path):
+    monkeypatch.setenv("SIGNOFF_HEADER", str(tmp_path / "header.spice"))
+    assert energy.corner_from_environment().header == tmp_path / "header.spice"
+    monkeypatch.delenv("SIGNOFF_HEADER")
+    assert energy.corner_from_environment().header is None
+
+
+def test_header_models_reach_the_extracted_buffer(tmp_path):
+    netlist = EXTRACTED / "cssal_buf_1.spice"
+    assert netlist.is_file(), f"{netlist} is missing, run the sign-off extract first"
+    copy = function.simulation_netlist("cssal_buf_1", netlist, tmp_path)
+
+    def vpc(name, header=None):
+        corner = energy.Corner(header=header)
+        return energy.run_rate("cssal_buf_1", copy, "125", corner, tmp_path / name).energies["vpc"]
+
+    own = vpc("own")
+    assert vpc("nominal", header_file(tmp_path, "mos_tt")) == pytest.approx(own, rel=1e-6)
+    first = vpc("first", header_file(tmp_path, "mos_tt_mismatch", seed=3))
+    second = vpc("second", header_file(tmp_path, "mos_tt_mismatch", seed=4))
+    assert not np.allclose(first, own, rtol=1e-4, atol=0)
+    assert not np.allclose(first, second, rtol=1e-4, atol=0)
+
+
+# split walks
+
+@pytest.mark.parametrize("steps, lengths", [(2000, [65]), (4000, [33, 33]), (6000, [23, 23, 21])])
+def test_mux2_walk_is_cut_into_even_pieces(steps, lengths):
+    walk = energy.sequence("cssal_mux2_1")
+    parts = energy.pieces(walk, steps)
+    assert [len(part) for part in parts] == lengths
+    assert all(len(part) * steps <= energy.MAX_STEPS for part in parts)
+
+    # each piece repeats the last vector of the piece before as its setup cycle
+    pairs = [pair for part in parts for pair in zip(part[:-1], part[1:])]
+    assert pairs == list(zip(walk[:-1], walk[1:]))
+
+
+def test_piece_just_past_the_step_bound():
+    walk = energy.sequence("cssal_and2_1")
+    assert [len(part) for part in energy.pieces(walk, 2000, limit=17 * 2000)] == [17]
+    assert [len(part) for part in energy.pieces(walk, 2000, limit=17 * 2000 - 1)] == [9, 9]
+
+
+def test_bound_without_room_for_a_transition_fails():
+    with pytest.raises(ValueError, match="no setup cycle and transition"):
+        energy.pieces(energy.sequence("cssal_buf_1"), 4000, limit=7999)
+
+
+def test_whole_walk_over_the_bound_fails(tmp_path):
+    walk = energy.sequence("cssal_mux2_1")
+    text = energy.circuit("cssal_mux2_1", PERIOD, VDD, walk)
+    with pytest.raises(ValueError, match="over the 180000 maximum steps"):
+        energy.run_walk("cssal_mux2_1", walk, text, energy.line_groups("cssal_mux2_1"), [], "125",
+                        energy.Corner(), tmp_path, 2, title="whole walk")
+
+
+def test_split_walk_gives_the_energies_of_the_whole_walk(tmp_path):
+    netlist = EXTRACTED / "cssal_buf_1.spice"
+    assert netlist.is_file(), f"{netlist} is missing, run the sign-off extract first"
+    copy = function.simulation_netlist("cssal_buf_1", netlist, tmp_path)
+    whole = energy.run_rate("cssal_buf_1", copy, "125", energy.Corner(), tmp_path / "whole")
+    split = energy.run_rate("cssal_buf_1", copy, "125", energy.Corner(), tmp_path / "split",
+                            limit=3 * energy.STEPS_PER_PERIOD)
+
+    assert sorted(path.name for path in (tmp_path / "split").iterdir()) == ["part1", "part2"]
+    assert split.names == whole.names
+    for group, values in whole.energies.items():
+        assert split.energies[group] == pytest.approx(values, rel=1e-3, abs=1e-19), group
+    assert split.highs == pytest.approx(whole.highs, abs=1e-3)
+
+
 # figures
 
 def rate_run(energies, highs=(VDD, VDD), names=("00 -> 01", "01 -> 11"), control=0.0, rate="12p5"):

@@ -47,8 +47,10 @@ spread of a sum over the vectors     1% of the largest total of its set
 The bench prints ``layers_over_limit`` (pairs and layers whose area or
 perimeter misses, each counted once), ``cuts_unequal`` (pairs and cut layers
 whose counts differ) and ``cap_mismatch_pct`` (the largest spread, as a share
-of its set's largest total). A report for each cell under ``build/rails/``
-lists every pair, layer, vector and line and marks each miss.
+of its set's largest total). A report for each cell lists every pair, layer,
+vector and line and marks each miss. It is written to ``build/rails/``, or
+under ``signoff`` to the run's own folder, since ``signoff`` runs a bench at
+every corner at once.
 
 The junction values come from the model cards of ``sg13g2_moslv_parm.lib``
 (cjorbot, cjorsti and cjorgat, with the ``mos_tt`` multipliers), and pd and ps

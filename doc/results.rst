@@ -17,6 +17,34 @@ lines (EVAL, CX, DISCHG) and of the input rails apart, and the NED of all lines
 together. The kit's cells, a SyAL AND and a CSSAL AND without Cx are not
 measured yet.
 
+Under ``signoff`` the bench takes its models, seed and temperature from
+``$SIGNOFF_HEADER``, so a mismatch sample is simulated with the statistical
+models that ``signoff`` chose. Outside it the bench loads the kit's
+``cornerMOSlv.lib`` section of the corner itself.
+
+Long walks
+~~~~~~~~~~
+
+ngspice keeps simulation time in a double. Once one unit in the last place of
+the time value grows past about five of ngspice's minimum steps, which are
+1e-11 of the maximum step, the run stops with "Timestep too small" at whatever
+corner of a waveform comes next, and the abort follows absolute time, not the
+circuit. The unit in the last place doubles at each power of two of the time,
+so the first abort can come 2.25e5 maximum steps into a run and no earlier.
+The MUX2's 65-cycle walk at half the step (T/4000) at 125 MHz is 2.6e5 steps
+long, and it stopped at 506 ns, just past 2^-21 s (476.8 ns).
+
+The bench therefore cuts a walk into transients of at most 1.8e5 maximum steps
+(``energy.MAX_STEPS``), of near-equal length. Each piece starts with a setup
+cycle of the vector before its first transition, so the pieces share one
+vector and every transition is still made once from its true previous vector.
+Only the MUX2's half-step rerun is long enough to be cut, into two pieces of
+33 cycles. ``tests/test_energy.py`` runs the extracted buffer's walk at
+125 MHz whole and cut into two pieces, and holds every energy to 0.1%. In one
+run of that comparison the largest difference was 0.007% (on the control
+lines), and the NED moved from 0.4465% to 0.4462%. The abort check of every
+run stays in place.
+
 Our cells
 ---------
 

@@ -45,7 +45,8 @@ def main(argv: Sequence[str] | None = None) -> int:
     parser.add_argument("--schematic", type=Path, help="default: netlist/CELL.spice")
     parser.add_argument("--netlist", type=Path,
                         help="netlist with parasitics; default: $SIGNOFF_NETLIST, else build/extracted/CELL.spice")
-    parser.add_argument("--report", type=Path, help="default: $SIGNOFF_DIR/CELL_rails.txt, else build/rails/CELL.txt")
+    parser.add_argument("--report", type=Path,
+                        help="default: $SIGNOFF_DIR/CELL_rails.txt, else build/rails/CELL.txt")
     arguments = parser.parse_args(argv)
 
     cell = arguments.cell

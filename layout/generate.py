@@ -32,15 +32,24 @@ def main(argv=None):
     parser.add_argument("--site", action="store_true", help="write obrail_site.lef")
     args = parser.parse_args(argv)
 
+    if not args.cells and not args.site:
+        parser.error("name at least one cell, or --site")
+    if args.cells and not (args.gds or args.lef):
+        parser.error("give --gds, --lef or both, or nothing is written")
+    if args.site and not args.lef:
+        parser.error("--site needs --lef")
+    for name in args.cells:
+        if name not in CELLS:
+            parser.error(f"unknown cell {name}")
+    for folder in (args.gds, args.lef):
+        if folder and folder.exists() and not folder.is_dir():
+            parser.error(f"{folder} is a file, not a folder")
+
     if args.site:
-        if not args.lef:
-            parser.error("--site needs --lef")
         args.lef.mkdir(parents=True, exist_ok=True)
         (args.lef / "obrail_site.lef").write_text(lef.site())
 
     for name in args.cells:
-        if name not in CELLS:
-            parser.error(f"unknown cell {name}")
         layout, cell, module = build(name)
         if args.gds:
             args.gds.mkdir(parents=True, exist_ok=True)

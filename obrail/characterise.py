@@ -23,30 +23,15 @@ from pathlib import Path
 
 import numpy as np
 
-from obrail import function, liberty, ngspice
+from obrail import function, liberty, ngspice, options
+from obrail.liberty import (FUNCTIONS, LOADS_PF, NOMINAL, OUTPUTS, PHASE_PINS, SLEW_HIGH, SLEW_LOW,
+                            SLEWS_NS)
 
 ROOT = Path(__file__).resolve().parent.parent
 LIMITS = ROOT / "signoff" / "obrail.limits.toml"
 CONFIG = ROOT / "signoff" / "obrail.toml"
 LEF = ROOT / "lef"
 EXTRACTED = ROOT / "build" / "extracted"
-
-# Liberty functions: Y from the true rails, Y_N from the complement rails
-FUNCTIONS = {
-    "cssal_buf_1": {"Y": "A", "Y_N": "A_N"},
-    "cssal_and2_1": {"Y": "A & B", "Y_N": "A_N | B_N"},
-    "cssal_xor2_1": {"Y": "A ^ B", "Y_N": "!(A_N ^ B_N)"},
-    "cssal_mux2_1": {"Y": "(S & B) | (!S & A)", "Y_N": "(S_N & A_N) | (!S_N & B_N)"},
-}
-OUTPUTS = ("Y", "Y_N")
-PHASE_PINS = ("DISCHG", "EVAL", "CX")
-
-# index_1 is the input slew (20% to 80%), index_2 the load on each output rail
-SLEWS_NS = (0.01, 0.03, 0.08, 0.2, 0.5, 1.0, 2.0)
-LOADS_PF = (0.0005, 0.001, 0.002, 0.004, 0.008, 0.016, 0.032)
-SLEW_LOW, SLEW_HIGH = 0.2, 0.8
-# the pin capacitance and the Verilog delays are taken at this grid point
-NOMINAL = (2, 2)
 
 START = 0.1e-9
 # time after a ramp for the output to settle: 1.5 ns and 0.2 ns per fF of load
@@ -561,7 +546,7 @@ def main(argv: Sequence[str] | None = None) -> int:
                         help="a corner of the specification; give it once for each corner")
     parser.add_argument("--out", type=Path, required=True, help="folder for obrail_CORNER.lib")
     parser.add_argument("--work", type=Path, help="keep the decks, logs and vectors in this folder")
-    parser.add_argument("--jobs", type=int, default=os.cpu_count() or 1,
+    parser.add_argument("--jobs", type=options.count, default=os.cpu_count() or 1,
                         help="ngspice sessions at once, one thread each")
     arguments = parser.parse_args(argv)
 

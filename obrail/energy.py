@@ -13,7 +13,7 @@ from pathlib import Path
 
 import numpy as np
 
-from obrail import function, merit, ngspice, paths, phases
+from obrail import function, merit, ngspice, options, paths, phases
 
 ROOT = Path(__file__).resolve().parent.parent
 
@@ -591,10 +591,11 @@ def main(argv: Sequence[str] | None = None) -> int:
                              f"(default rate {DRIVEN_RATE})")
     parser.add_argument("--buffer-netlist", type=Path,
                         help=f"netlist of {BUFFER} for --driven, default build/extracted/{BUFFER}.spice")
-    parser.add_argument("--ned-limit", type=float, help="fail when the NED of a rate is over this many percent")
+    parser.add_argument("--ned-limit", type=options.finite,
+                        help="fail when the NED of a rate is over this many percent")
     parser.add_argument("--report", type=Path,
                         help="default: $SIGNOFF_DIR/CELL_CORNER_energy.txt, else build/energy/CELL_CORNER.txt")
-    parser.add_argument("--jobs", type=int, default=os.cpu_count() or 1)
+    parser.add_argument("--jobs", type=options.count, default=os.cpu_count() or 1)
     arguments = parser.parse_args(argv)
 
     cell = arguments.cell

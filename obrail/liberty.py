@@ -5,6 +5,23 @@ from dataclasses import dataclass, field
 
 import numpy as np
 
+# Liberty functions: Y from the true rails, Y_N from the complement rails
+FUNCTIONS = {
+    "cssal_buf_1": {"Y": "A", "Y_N": "A_N"},
+    "cssal_and2_1": {"Y": "A & B", "Y_N": "A_N | B_N"},
+    "cssal_xor2_1": {"Y": "A ^ B", "Y_N": "!(A_N ^ B_N)"},
+    "cssal_mux2_1": {"Y": "(S & B) | (!S & A)", "Y_N": "(S_N & A_N) | (!S_N & B_N)"},
+}
+OUTPUTS = ("Y", "Y_N")
+PHASE_PINS = ("DISCHG", "EVAL", "CX")
+
+# index_1 is the input slew (20% to 80%), index_2 the load on each output rail
+SLEWS_NS = (0.01, 0.03, 0.08, 0.2, 0.5, 1.0, 2.0)
+LOADS_PF = (0.0005, 0.001, 0.002, 0.004, 0.008, 0.016, 0.032)
+SLEW_LOW, SLEW_HIGH = 0.2, 0.8
+# the pin capacitance and the Verilog delays are taken at this grid point
+NOMINAL = (2, 2)
+
 TEMPLATE = "grid_7x7"
 POWER_TEMPLATE = "energy_7x7"
 
@@ -30,8 +47,6 @@ def when(values: dict[str, int]) -> str:
 
 
 def write(corner, results) -> str:
-    from obrail.characterise import FUNCTIONS, LOADS_PF, SLEW_HIGH, SLEW_LOW, SLEWS_NS
-
     name = f"obrail_{corner.name}"
     low, high = round(100 * SLEW_LOW), round(100 * SLEW_HIGH)
     out = [

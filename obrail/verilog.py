@@ -6,7 +6,7 @@ from collections.abc import Sequence
 from pathlib import Path
 
 from obrail import function, liberty, phases
-from obrail.characterise import FUNCTIONS, LOADS_PF, NOMINAL, OUTPUTS, PHASE_PINS, SLEWS_NS
+from obrail.liberty import FUNCTIONS, LOADS_PF, NOMINAL, OUTPUTS, PHASE_PINS, SLEWS_NS
 
 TITLES = {
     "cssal_buf_1": "dual-rail buffer, Y = A and Y_N = A_N",

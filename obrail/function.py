@@ -106,6 +106,31 @@ def logical_lines(text: str) -> list[str]:
     return lines
 
 
+def check_ports(netlist: Path, cell: str, lines: Sequence[str] | None = None) -> None:
+    """Raise SimulationError unless the .subckt line of the cell has exactly its ports, in order."""
+    netlist = Path(netlist)
+    if lines is None:
+        if not netlist.is_file():
+            raise ngspice.SimulationError(f"{netlist}: netlist not found")
+        lines = logical_lines(netlist.read_text())
+    if cell not in CELLS:
+        raise ngspice.SimulationError(f"no ports are known for the cell {cell}")
+
+    headers = [line.split() for line in lines if line.lstrip().lower().startswith(".subckt ")]
+    header = next((fields for fields in headers if len(fields) > 1 and fields[1].lower() == cell.lower()), None)
+    if header is None:
+        raise ngspice.SimulationError(f"{netlist}: no .subckt {cell}")
+    found = [field.upper() for field in header[2:] if "=" not in field]
+    expected = ports(cell)
+    if found == expected:
+        return
+    missing = [port for port in expected if port not in found]
+    extra = [port for port in found if port not in expected]
+    detail = "; ".join(part for part in (f"missing {' '.join(missing)}" * bool(missing),
+                                         f"extra {' '.join(extra)}" * bool(extra)) if part) or "out of order"
+    raise ngspice.SimulationError(f"{netlist}: ports {' '.join(found)} are not {' '.join(expected)} ({detail})")
+
+
 def simulation_netlist(cell: str, netlist: Path, folder: Path) -> Path:
     """Copy of the netlist that ngspice can run, after its port order is checked."""
     netlist = Path(netlist)
@@ -113,15 +138,7 @@ def simulation_netlist(cell: str, netlist: Path, folder: Path) -> Path:
         raise ngspice.SimulationError(f"{netlist}: netlist not found")
 
     lines = logical_lines(netlist.read_text())
-
-    # port order
-    headers = [line.split() for line in lines if line.lstrip().lower().startswith(".subckt ")]
-    header = next((fields for fields in headers if len(fields) > 1 and fields[1].lower() == cell.lower()), None)
-    if header is None:
-        raise ngspice.SimulationError(f"{netlist}: no .subckt {cell}")
-    found = [field.upper() for field in header[2:] if "=" not in field]
-    if found != ports(cell):
-        raise ngspice.SimulationError(f"{netlist}: ports {' '.join(found)} are not {' '.join(ports(cell))}")
+    check_ports(netlist, cell, lines)
 
     # LVS and extracted netlists call the kit's MOS devices with M cards, but
     # ngspice only finds them as subcircuits, so those cards get an X in front.

@@ -11,13 +11,15 @@ import sys
 from collections.abc import Sequence
 from pathlib import Path
 
-from obrail import capacitance, geometry, paths
+from obrail import capacitance, function, geometry, paths
 
 ROOT = Path(__file__).resolve().parent.parent
 
 
 def run(cell: str, gds: Path, schematic: Path, netlist: Path, work: Path) -> tuple[dict, list[str]]:
     """The three figures and the report lines of one cell."""
+    for path in (schematic, netlist):
+        function.check_ports(path, cell)
     measured = geometry.measure(gds, schematic, cell, work)
     named = geometry.pairs(measured)
     layout_misses = geometry.compare(measured, named)

@@ -20,7 +20,8 @@ import networkx as nx
 from networkx.algorithms import isomorphism
 
 from obrail import capacitance, geometry, networks, paths
-from obrail.function import CELLS
+from obrail.function import CELLS, check_ports
+from obrail.ngspice import SimulationError
 
 ROOT = Path(__file__).resolve().parent.parent
 RAILS = ("Y", "Y_N")
@@ -244,11 +245,13 @@ def main(argv: Sequence[str] | None = None) -> int:
         for path in (gds, schematic):
             if not path.is_file():
                 raise SymmetryError(f"{path} not found")
+        for path in (schematic, netlist):
+            check_ports(path, cell)
         lvsdb = geometry.run_lvs(gds, schematic, cell, work)
         devices = layout_devices(lvsdb, cell)
         same_devices(devices, netlist, cell)
         result = check(devices, cell)
-    except (SymmetryError, geometry.GeometryError, networks.NetworkError, OSError) as error:
+    except (SymmetryError, geometry.GeometryError, networks.NetworkError, SimulationError, OSError) as error:
         print(f"branch-symmetry check failed on {cell}: {error}", file=sys.stderr)
         return 2
 

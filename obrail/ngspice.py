@@ -120,8 +120,13 @@ def read_vectors(path: Path, probes: Sequence[str], stop: float) -> Waveforms:
 
 
 def first_abort(log: str) -> str | None:
-    for line in log.splitlines():
+    """The first line that voids a run, with the card and cause that ngspice prints under "Error on line"."""
+    lines = log.splitlines()
+    for index, line in enumerate(lines):
         if ABORTS.search(line):
+            if line.lstrip().lower().startswith("error on line"):
+                following = [text.strip() for text in lines[index + 1:index + 3] if text.strip()]
+                return ": ".join([line.strip().rstrip(":"), *following])
             return line.strip()
     return None
 

@@ -118,7 +118,11 @@ Known limits, each kept as a test case:
 
 - The kit's KLayout LVS matches ports by name, so a netlist with A and A_N
   exchanged only in its ``.subckt`` line passes it and the deck measures the
-  cell. The sign-off LVS (Magic and Netgen) refuses that netlist.
+  cell. ``signoff`` refuses that netlist in the port-order item of its lvs
+  check, which holds the ``.subckt`` line against the pin order of the LEF
+  (fault ``swapped_inputs``). The rail-balance deck and the symmetry check
+  now hold the port list of both netlists to the cell's ports, in order, so
+  they refuse it too, and name a missing or extra port.
 - The review's harmless coupling of NY to X (18.68 aF in the AND) is not
   harmless under the set rule, because NY rises with Y at AB=11 and X then
   loads the rising set in that vector only. The deck flags it.

@@ -1,11 +1,10 @@
 Balance checks
 ==============
 
-The rail-balance deck is built and runs on every drawn cell inside
-``signoff run``. The branch-symmetry check and the energy-balance bench are not
-built yet, and their figures stand on ``signoff/pending``. For those two this
-page holds the rules that reviews of the plan added, so that they are built
-that way.
+The rail-balance deck and the branch-symmetry check run on every drawn cell
+inside ``signoff run``, as the ``rails_*`` and ``symmetry_*`` benches. The
+energy-balance bench, the third check, is described with its figures on the
+study page (``doc/results.rst``).
 
 Rail-balance deck
 -----------------
@@ -150,7 +149,8 @@ compares only named pairs passes a cell in which one evaluation branch has one
 more contact than its twin: the extra capacitance can stay under the 1% limit,
 and the netlist that the symmetry check reads holds no contact counts. The XOR
 and the MUX2 name their twin branch nodes (N1 and N1_N, N2 and N2_N), so the
-deck compares them now. Other matches wait for the symmetry check.
+deck compares them. The matches that the symmetry check finds but that are not
+one to one are left to the vector-by-vector comparison (below).
 
 Branch-symmetry check
 ---------------------

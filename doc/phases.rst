@@ -60,7 +60,8 @@ schematic, layout, LEF         both         the same transistors serve both mode
 ``verilog/CELL.v``             static       function of the legal inputs, with
                                             ``specify`` delays from the tt Liberty
 function test                  adiabatic    the four phases above, tt, 12.5 MHz
-energy-balance bench           adiabatic    not built yet
+energy-balance bench           adiabatic    the four phases, tt and ss, 1.25, 12.5
+                                            and 125 MHz
 =============================  ===========  ==========================================
 
 A timing figure of the Liberty files is therefore a delay from an input rail

@@ -3,7 +3,7 @@ from pathlib import Path
 
 import pytest
 
-from obrail import networks
+from obrail import networks, search
 from obrail.function import CELLS
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -17,7 +17,7 @@ def vectors(verdict, criterion):
 
 @pytest.fixture(scope="module")
 def mux2_search():
-    return networks.search("cssal_mux2_1")
+    return search.search("cssal_mux2_1")
 
 
 # cells that must pass
@@ -52,7 +52,7 @@ def test_and2_counts_terminals_not_devices():
 
 
 def test_check_command_passes_buffer(capsys):
-    assert networks.main(["check", str(NETLISTS / "cssal_buf_1.spice"), "cssal_buf_1"]) == 0
+    assert networks.main([str(NETLISTS / "cssal_buf_1.spice"), "cssal_buf_1"]) == 0
     output = capsys.readouterr().out
     assert "falling NY_N: NY_N MMN6(A) X" in output
     assert output.rstrip().endswith("PASS")
@@ -89,7 +89,7 @@ def test_search_screen_agrees_with_check(mux2_search):
     # every network with a path for each vector, and some complete candidates without
     samples = [chosen] + [list(network) for network in mux2_search.unequal]
     assert len(mux2_search.unequal) == 70
-    found = networks.candidates(space, 6, 4, networks.Count(), networks.SEARCH_BOUND)
+    found = search.candidates(space, 6, 4, search.Count(), search.SEARCH_BOUND)
     for number, network in enumerate(found):
         if number % 100 == 0:
             samples.append([space.nodes[member] for member in network])
@@ -112,7 +112,7 @@ def test_search_screen_agrees_with_check(mux2_search):
     for nodes in samples:
         if any(len(set(node)) != len(node) for node in nodes):
             continue
-        network = networks.canonical(nodes)
+        network = search.canonical(nodes)
         verdict = networks.judge(space.devices(network), inputs, function)
         assert space.screen(network) == verdict.passed, space.text(network)
         criteria.add(tuple(sorted({miss.criterion for miss in verdict.misses})))
@@ -120,16 +120,16 @@ def test_search_screen_agrees_with_check(mux2_search):
 
 
 def test_search_bound_leaves_search_undecided(capsys):
-    with pytest.raises(networks.SearchUndecided, match="bound of 500"):
-        networks.search("cssal_mux2_1", bound=500)
-    assert networks.main(["search", "cssal_mux2_1", "--bound", "500"]) == 1
+    with pytest.raises(search.SearchUndecided, match="bound of 500"):
+        search.search("cssal_mux2_1", bound=500)
+    assert search.main(["cssal_mux2_1", "--bound", "500"]) == 1
     assert "UNDECIDED" in capsys.readouterr().out
 
 
 def test_search_without_result_fails():
-    result = networks.search("cssal_mux2_1", max_devices=6)
+    result = search.search("cssal_mux2_1", max_devices=6)
     assert result.chosen is None and result.networks == []
-    assert networks.search_report(result)[-1].startswith("FAIL")
+    assert search.search_report(result)[-1].startswith("FAIL")
 
 
 # criteria
@@ -199,7 +199,7 @@ def test_short_and_missing_path_fail_function():
 def test_unreadable_netlist_fails(netlist, cell, reason, capsys):
     with pytest.raises(networks.NetworkError, match=reason):
         networks.check(netlist, cell)
-    assert networks.main(["check", str(netlist), cell]) == 2
+    assert networks.main([str(netlist), cell]) == 2
     assert reason in capsys.readouterr().err
 
 

@@ -1,4 +1,4 @@
-* cssal_mux2_1 output stage with the network of python3 -m obrail.search cssal_mux2_1 (obrail.networks search before the split)
+* cssal_mux2_1 output stage with the network of python3 -m obrail.search cssal_mux2_1
 .subckt cssal_mux2_1 A A_N B B_N S S_N Y Y_N VPC DISCHG EVAL CX VSS
 MMP1 P DISCHG VPC VPC sg13_lv_pmos w=0.3u l=0.13u ng=1 m=1
 MMP2 Y Y_N P VPC sg13_lv_pmos w=0.3u l=0.13u ng=1 m=1

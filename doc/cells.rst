@@ -114,8 +114,9 @@ buffer, EVAL leaves its gate on a poly run to risers at both cell edges, and
 B and B_N have one pad each, under their gates.
 
 The MUX2 network was found by ``python3 -m obrail.search cssal_mux2_1``.
-The search enumerates two-level networks, in which every device joins NY or NY_N to an internal node or an internal node to X, with gates on
-the six input rails, all devices 0.5/0.13 um, up to four internal nodes and
+The search enumerates two-level networks, in which every device joins NY or
+NY_N to an internal node or an internal node to X, with gates on the six
+input rails, all devices 0.5/0.13 um, up to four internal nodes and
 eight devices, and no two devices of one node on the same net and gate. Each
 candidate is judged by the balance criterion of the output stage above: for
 every input vector the falling rail must reach X through a path of the same

@@ -131,8 +131,10 @@ signoff: views models block
 	$(SIGNOFF) run $(CONFIG)
 
 # The plot tests import matplotlib, so the tests install the plots group too.
+# Each test file runs whole in one worker, because the extractor tests share
+# one klayout-pex folder under build/ through a module fixture.
 test: setup build/.python-plots extract
-	$(PYTHON) -m pytest -q tests
+	$(PYTHON) -m pytest -q -n $(JOBS) --dist loadfile tests
 
 # energy bench at tt, whose vectors the plots read
 ENERGY_PY := obrail/energy.py obrail/phases.py obrail/function.py obrail/ngspice.py obrail/merit.py

@@ -10,6 +10,8 @@ import pytest
 from obrail import capacitance
 from obrail.ngspice import pdk_root
 
+from limits import row as locked_row
+
 ROOT = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases"
 NETLISTS = ROOT / "netlist"
@@ -118,9 +120,24 @@ def test_c6_missing_net_fails():
 
 # limit, in both orders
 
+def test_limit_is_the_locked_one():
+    assert 100 * capacitance.LIMIT == locked_row("rails_and2_cap")["max"]
+
+
+def spread(percent):
+    return capacitance.Spread("rising", "total", (0,), 100.0 + percent, (1,), 100.0, 100.0)
+
+
+@pytest.mark.parametrize("percents", [(0.9, 0.4, 0.2), (0.2, 0.4, 0.9)])
+def test_cap_mismatch_is_the_largest_spread_first_or_last(percents):
+    result = capacitance.Result("cssal_buf_1", ("A",), [(0,), (1,)], {}, [spread(value) for value in percents])
+    assert result.cap_mismatch_pct == pytest.approx(0.9)
+
+
 @pytest.mark.parametrize("rail, larger", [("Y_N", (0,)), ("Y", (1,))])
-@pytest.mark.parametrize("share, passes", [(0.0099, True), (0.0101, False)])
-def test_one_percent_limit(tmp_path, rail, larger, share, passes):
+@pytest.mark.parametrize("offset, passes", [(-0.0001, True), (0.0001, False)])
+def test_one_percent_limit(tmp_path, rail, larger, offset, passes):
+    share = locked_row("rails_buf_cap")["max"] / 100 + offset
     balanced = CASES / "capacitance_buf_balanced.spice"
     total = capacitance.compare(balanced, BUF, "cssal_buf_1").sums["rising"][0].total
 

@@ -85,7 +85,10 @@ def test_edge_delay_and_slew(rising):
 
 
 def test_output_just_settled_passes():
-    characterise.measure_edge(ramp_waves(0.951 * VDD), ARC, VDD, {"VPC": VDD}, 0.0, (0.0, 5e-9), True, True)
+    edge = characterise.measure_edge(ramp_waves(0.951 * VDD), ARC, VDD, {"VPC": VDD}, 0.0, (0.0, 5e-9),
+                                     True, True)
+    # the output reaches VDD / 2 at 2 ns + 0.5 ns * 0.5 / 0.951, the input at 1.05 ns
+    assert edge.delay == pytest.approx(2e-9 + 0.5e-9 * 0.5 / 0.951 - 1.05e-9, rel=1e-6)
 
 
 def test_output_short_of_settling_fails():

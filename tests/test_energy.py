@@ -6,6 +6,7 @@ import numpy as np
 import pytest
 
 from obrail import energy, function, ngspice, phases
+from limits import row as locked_row
 from sources import parse_sources
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -253,19 +254,25 @@ def rate_run(energies, highs=(VDD, VDD), names=("00 -> 01", "01 -> 11"), control
                           integ_error=0.0, highs=np.array(highs, dtype=float), seconds=0.0, folder=Path())
 
 
-@pytest.mark.parametrize("least, inside", [(99.001, True), (98.999, False)])
-def test_ned_around_its_limit(least, inside):
+@pytest.mark.parametrize("row", ["ned_and2_1p25", "ned_and2_125"])
+@pytest.mark.parametrize("offset, inside", [(0.001, True), (-0.001, False)])
+def test_ned_around_its_limit(row, offset, inside):
+    limit = locked_row(row)["max"]
+    least = 100 - limit + offset
     ned = rate_run([100.0, least]).ned()
     assert ned == pytest.approx(100 - least)
-    assert (ned <= 1.0) == inside
+    assert (ned <= limit) == inside
 
 
-@pytest.mark.parametrize("least, inside", [(99.402, True), (99.401, False)])
-def test_nsd_around_its_limit(least, inside):
-    # for two values sigma / mean = (b - a) / (a + b)
+@pytest.mark.parametrize("offset, inside", [(0.001, True), (-0.001, False)])
+def test_nsd_around_its_limit(offset, inside):
+    # for two values sigma / mean = (b - a) / (a + b), so the limit falls at b = 100 (1 - s) / (1 + s)
+    limit = locked_row("nsd_and2_1p25")["max"]
+    share = limit / 100
+    least = 100 * (1 - share) / (1 + share) + offset
     nsd = rate_run([100.0, least]).nsd()
     assert nsd == pytest.approx(100 * (100 - least) / (100 + least))
-    assert (nsd <= 0.3) == inside
+    assert (nsd <= limit) == inside
 
 
 def test_total_ned_counts_every_line():
@@ -301,6 +308,30 @@ def test_figures_by_hand():
     assert figures["integ_error_pct"] == pytest.approx(0.02)
     assert figures["step_shift_pp"] == pytest.approx(0.05)
     assert figures["swing_min_pct"] == pytest.approx(100 * 1.15 / 1.2)
+
+
+@pytest.mark.parametrize("order", [(0, 1, 2), (2, 1, 0)])
+def test_figures_pick_the_worst_rate_first_or_last(order):
+    names = ["1p25", "12p5", "125"]
+    errors = [0.4, 0.01, 0.02]
+    highs = [(1.10, 1.19), (1.18, 1.19), (1.17, 1.19)]
+    moves = [0.03, 0.0, 0.001]
+    runs, half = {}, {}
+    for place in order:
+        rate = names[place]
+        runs[rate] = rate_run([100.0, 99.0], highs=highs[place], rate=rate)
+        runs[rate].integ_error = errors[place]
+        half[rate] = rate_run([100.0, 99.0 - moves[place]], rate=rate)
+    figures = result_of(runs, half).figures()
+    assert figures["integ_error_pct"] == pytest.approx(0.4)
+    assert figures["swing_min_pct"] == pytest.approx(100 * 1.10 / 1.2)
+    assert figures["step_shift_pp"] == pytest.approx(0.03)
+
+
+@pytest.mark.parametrize("highs", [(1.05, 1.19, 1.19), (1.19, 1.19, 1.05)])
+def test_swing_takes_the_lowest_high_level_first_or_last(highs):
+    run = rate_run([100.0, 99.0, 98.0], highs=highs, names=("0 -> 0", "0 -> 1", "1 -> 1"))
+    assert result_of({"12p5": run}).figures()["swing_min_pct"] == pytest.approx(100 * 1.05 / 1.2)
 
 
 def test_no_step_figure_without_reruns():

@@ -1,6 +1,7 @@
 import dataclasses
 from pathlib import Path
 
+import networkx as nx
 import pytest
 
 from obrail import geometry, networks, symmetry
@@ -139,7 +140,9 @@ def test_missing_layout_fails_the_command(tmp_path, capsys):
 
 def test_extracted_netlist_holds_the_same_devices(extracted_and2):
     _, devices = extracted_and2
-    symmetry.same_devices(devices, ROOT / "build" / "extracted" / "cssal_and2_1.spice", "cssal_and2_1")
+    assert len(devices) == len(schematic("cssal_and2_1")) == 17
+    assert symmetry.same_devices(devices, ROOT / "build" / "extracted" / "cssal_and2_1.spice",
+                                 "cssal_and2_1") is None
 
 
 def test_extracted_netlist_with_another_width_fails(tmp_path, extracted_and2):
@@ -149,3 +152,26 @@ def test_extracted_netlist_with_another_width_fails(tmp_path, extracted_and2):
     changed.write_text(text.replace("w=0.8u", "w=0.9u", 1))
     with pytest.raises(symmetry.SymmetryError, match="differ"):
         symmetry.same_devices(devices, changed, "cssal_and2_1")
+
+
+# search bound
+
+def star(leaves):
+    """One centre net with identical leaves, which has leaves! automorphisms."""
+    graph = nx.Graph()
+    graph.add_node(("net", "centre"), label="centre")
+    for index in range(leaves):
+        graph.add_node(("net", f"leaf{index}"), label="leaf")
+        graph.add_edge(("net", "centre"), ("net", f"leaf{index}"))
+    return graph
+
+
+@pytest.mark.parametrize("bound, decided", [(24, True), (23, False)])
+def test_isomorphism_bound_just_past_it(bound, decided, monkeypatch):
+    monkeypatch.setattr(symmetry, "BOUND", bound)
+    graph = star(4)
+    if decided:
+        assert len(list(symmetry.net_mappings(graph, graph))) == 24
+    else:
+        with pytest.raises(symmetry.SymmetryError, match=f"more than {bound} isomorphisms"):
+            list(symmetry.net_mappings(graph, graph))

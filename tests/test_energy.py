@@ -1,5 +1,6 @@
 import itertools
 import math
+import re
 from pathlib import Path
 
 import numpy as np
@@ -365,6 +366,32 @@ def test_extracted_buffer_at_125mhz(tmp_path):
     assert run.integ_error < 5.0
     assert np.all(run.energies["vpc"] > 0)
     assert np.all(run.highs > 0.9 * VDD)
+
+
+def test_each_transition_against_a_run_of_its_own(tmp_path):
+    # Every transition of the extracted AND at 125 MHz is simulated again alone,
+    # after a setup cycle of its previous vector, and integrated by a measure
+    # written here, so a wrong cycle-to-transition map or integral shows.
+    netlist = EXTRACTED / "cssal_and2_1.spice"
+    assert netlist.is_file(), f"{netlist} is missing, run the sign-off extract first"
+    copy = function.simulation_netlist("cssal_and2_1", netlist, tmp_path)
+    run = energy.run_rate("cssal_and2_1", copy, "125", energy.Corner(), tmp_path / "walk")
+    period = 1 / energy.RATES["125"]
+
+    alone = []
+    for name in run.names:
+        previous, vector = (tuple(int(bit) for bit in part) for part in name.split(" -> "))
+        control = ["let power = -v(VPC)*i(VVPC)",
+                   f"meas tran alone integ power from={period:.9g} to={2 * period:.9g}"]
+        deck = ngspice.deck(energy.circuit("cssal_and2_1", period, VDD, [previous, vector]), ["v(VPC)"],
+                            2 * period, period / 2000, includes=[copy], max_points=100000,
+                            title=f"and2 {name} alone", control=control)
+        log = ngspice.run_deck(deck, tmp_path / name.replace(" -> ", "_"))
+        alone.append(float(re.search(r"^alone\s*=\s*(\S+)", log, re.MULTILINE).group(1)))
+
+    assert run.energies["vpc"] == pytest.approx(alone, rel=2e-3)
+    # the transitions differ by far more than the tolerance, so a shifted or swapped map fails
+    assert run.ned() > 5
 
 
 @pytest.mark.parametrize("corner, reruns", [("tt", True), ("ss", False)])

@@ -3,7 +3,27 @@
 The bridge MN7 sits next to the lower VSS rail, the hold pair MN1/MN2 above
 it, then the PMOS pair MP2/MP3 at the foot of the n-well with MP1 standing on
 their common source P. Y runs up the left side and Y_N up the right side as
-mirror images, except for the one crossing of the cross-coupled gates.
+mirror images, except for the crossing of the cross-coupled gates.
+
+The crossing cannot be its own mirror image. Y takes the lower Metal1 track
+to the right gate column and Y_N the upper one to the left column, and the two
+tracks see different things: the upper one lies over the edge of the n-well,
+next to P and below the DISCHG line, while the lower one lies under EVAL and
+next to the hold pair's VSS. In the first drawing Y_N coupled 42 aF more to
+DISCHG and 27 aF more to VPC and P than Y did. We even this out in three ways:
+
+- MP1's gate runs out under both rails to the DISCHG risers, so that no
+  DISCHG pad stands over the crossing.
+- EVAL widens into a Metal2 roof over the crossing, centred between the two
+  tracks, so that both wires lie under it at the same depth.
+- Each rail gets a spur in the other's surroundings. Y has one beside MP1's
+  VPC contact, as long as that contact allows, and Y_N one beside the hold
+  pair's VSS column.
+
+The length of the Y_N spur was set with the energy bench on cssal_buf_1,
+whose balance comes from this stage alone. At that length the rails deck
+finds DISCHG, EVAL and VPC even to within 5 aF in the buffer, and Y_N's
+total about 15 aF above Y's.
 """
 
 from .devices import CONT, GATE_L, m1, m1_contact, poly, poly_contact, rotated, strip, via1
@@ -22,13 +42,21 @@ MP1_TOP = 3.74
 NTAP_Y = 4.13             # just clear of MP1, so the well can end low
 NTAP_SIZE = 0.36
 JOG_Y = 3.90             # Y and Y_N step out to the network columns
+Y_SPUR_Y = 3.45          # Y spur beside MP1's VPC contact
+Y_N_SPUR_TOP = 1.09      # Y_N spur up from MN7, beside the VSS column
+
+# EVAL roof over the crossing, centred between the tracks. Its top keeps
+# 0.24 um from the DISCHG line (M2.e), not 0.21, because the roof is wider
+# than 0.39 um over more than 1 um.
+ROOF_HALF_HEIGHT = 0.35
+ROOF_X = 0.82
 
 # columns, from the cell centre (um)
 GATE_X = 0.285           # hold and PMOS gates
 RAIL_X = 0.74            # Y and Y_N through the output stage
 BRIDGE_X = 0.34          # MN7 contacts
-RISER_X = 1.12           # DISCHG risers from MN7
-MP1_PAD_X = 0.37
+RISER_X = 1.12           # DISCHG risers from MN7 up to MP1's gate
+Y_SPUR_X = 0.34          # end of the Y spur
 
 PMOS_W = 0.3
 HOLD_W = 0.3
@@ -51,13 +79,14 @@ def draw(canvas, c, network_y, network_y_n):
     m1(canvas, c - RAIL_X, bridge_cy, c - BRIDGE_X, bridge_cy)
     m1(canvas, c + BRIDGE_X, bridge_cy, c + RAIL_X, bridge_cy)
 
-    # DISCHG from MN7 out to both risers
+    # DISCHG risers from MN7's gate past the line to MP1's gate
     poly(canvas, c - RISER_X, BRIDGE_RUN_Y, c + RISER_X, BRIDGE_RUN_Y)
     for side in (-1, 1):
         x = c + side * RISER_X
-        poly_contact(canvas, x, BRIDGE_RUN_Y)
-        m1(canvas, x, BRIDGE_RUN_Y, x, phase["DISCHG"])
-        m1_contact(canvas, x, BRIDGE_RUN_Y)
+        for y in (BRIDGE_RUN_Y, MP1_GATE_Y):
+            poly_contact(canvas, x, y)
+            m1_contact(canvas, x, y)
+        m1(canvas, x, BRIDGE_RUN_Y, x, MP1_GATE_Y)
         via1(canvas, x, phase["DISCHG"])
 
     # hold pair MN1 (gate Y_N) and MN2 (gate Y), VSS in the middle
@@ -88,23 +117,25 @@ def draw(canvas, c, network_y, network_y_n):
     m1(canvas, c - GATE_X, CROSS_N_Y, c + RAIL_X, CROSS_N_Y)
     m1_contact(canvas, c - GATE_X, CROSS_N_Y, along="x")
 
+    # EVAL roof over both tracks
+    roof_y = (CROSS_Y + CROSS_N_Y) / 2
+    canvas.box("Metal2", c - ROOF_X, roof_y - ROOF_HALF_HEIGHT,
+               c + ROOF_X, roof_y + ROOF_HALF_HEIGHT)
+
+    # spurs that balance the crossing
+    m1(canvas, c - RAIL_X, Y_SPUR_Y, c - Y_SPUR_X, Y_SPUR_Y)
+    m1(canvas, c + BRIDGE_X, bridge_cy, c + BRIDGE_X, Y_N_SPUR_TOP)
+
     # rails up the sides and out to the network columns
     for side, target in ((-1, network_y), (1, network_y_n)):
         x = c + side * RAIL_X
         m1(canvas, x, bridge_cy, x, JOG_Y)
         m1(canvas, x, JOG_Y, target, JOG_Y)
 
-    # MP1 on P, with DISCHG pads either side and VPC at its head
+    # MP1 on P, its gate out to both DISCHG risers and VPC at its head
     vpc_y = MP1_TOP - RULES["Cnt.c"] - CONT / 2
     rotated(canvas, c, PMOS_Y + PMOS_W, MP1_TOP, 0.3, MP1_GATE_Y, contacts=[vpc_y])
-    poly(canvas, c - MP1_PAD_X, MP1_GATE_Y, c + MP1_PAD_X, MP1_GATE_Y)
-    pad_y = MP1_GATE_Y + 0.085
-    for side in (-1, 1):
-        x = c + side * MP1_PAD_X
-        poly_contact(canvas, x, pad_y)
-        via1(canvas, x, phase["DISCHG"])
-        low = min(phase["DISCHG"], pad_y) - 0.145
-        canvas.box("Metal1", x - 0.105, low, x + 0.105, max(pad_y + 0.13, low + 0.44))
+    poly(canvas, c - RISER_X, MP1_GATE_Y, c + RISER_X, MP1_GATE_Y)
 
     # VPC from MP1 up to its line and on to the n-well tap
     m1_contact(canvas, c, vpc_y)

@@ -51,7 +51,9 @@ MACRO cssal_and2_1
         RECT 3.2 0.73 3.36 0.78 ;
         RECT 2.8 0.73 2.96 1.95 ;
         RECT 2.8 1.95 4.035 2.11 ;
-        RECT 2.8 2.11 2.96 3.82 ;
+        RECT 2.8 2.11 2.96 3.37 ;
+        RECT 2.8 3.37 3.36 3.53 ;
+        RECT 2.8 3.53 2.96 3.82 ;
         RECT 0.53 3.82 2.96 3.98 ;
         RECT 0.53 3.98 0.69 6.21 ;
     END
@@ -63,7 +65,7 @@ MACRO cssal_and2_1
       LAYER Metal1 ;
         RECT 3.88 0.52 4.04 0.57 ;
         RECT 3.88 0.57 4.44 0.73 ;
-        RECT 3.88 0.73 4.04 0.78 ;
+        RECT 3.88 0.73 4.04 1.17 ;
         RECT 4.28 0.73 4.44 2.29 ;
         RECT 3.205 2.29 4.44 2.45 ;
         RECT 4.28 2.45 4.44 3.82 ;
@@ -92,10 +94,10 @@ MACRO cssal_and2_1
       LAYER Metal1 ;
         RECT 2.42 0.92 2.58 2.795 ;
         RECT 2.395 2.795 2.605 3.085 ;
+        RECT 2.42 3.085 2.58 3.465 ;
         RECT 4.66 0.92 4.82 2.795 ;
         RECT 4.635 2.795 4.845 3.085 ;
-        RECT 3.145 2.795 3.355 3.55 ;
-        RECT 3.885 2.795 4.095 3.55 ;
+        RECT 4.66 3.085 4.82 3.465 ;
       LAYER Metal2 ;
         RECT 0 2.79 7.2 3.09 ;
     END
@@ -113,7 +115,9 @@ MACRO cssal_and2_1
         RECT 6.89 2.245 7.05 6.675 ;
         RECT 6.8 6.675 7.06 6.835 ;
       LAYER Metal2 ;
+        RECT 2.8 1.85 4.44 1.95 ;
         RECT 0 1.95 7.2 2.25 ;
+        RECT 2.8 2.25 4.44 2.55 ;
     END
   END EVAL
   PIN CX

@@ -35,7 +35,9 @@ MACRO cssal_buf_1
         RECT 1.5 0.73 1.66 0.78 ;
         RECT 1.1 0.73 1.26 1.95 ;
         RECT 1.1 1.95 2.335 2.11 ;
-        RECT 1.1 2.11 1.26 3.82 ;
+        RECT 1.1 2.11 1.26 3.37 ;
+        RECT 1.1 3.37 1.66 3.53 ;
+        RECT 1.1 3.53 1.26 3.82 ;
         RECT 0.585 3.82 1.26 3.98 ;
         RECT 0.585 3.98 0.745 6.21 ;
     END
@@ -47,7 +49,7 @@ MACRO cssal_buf_1
       LAYER Metal1 ;
         RECT 2.18 0.52 2.34 0.57 ;
         RECT 2.18 0.57 2.74 0.73 ;
-        RECT 2.18 0.73 2.34 0.78 ;
+        RECT 2.18 0.73 2.34 1.17 ;
         RECT 2.58 0.73 2.74 2.29 ;
         RECT 1.505 2.29 2.74 2.45 ;
         RECT 2.58 2.45 2.74 3.82 ;
@@ -76,10 +78,10 @@ MACRO cssal_buf_1
       LAYER Metal1 ;
         RECT 0.72 0.92 0.88 2.795 ;
         RECT 0.695 2.795 0.905 3.085 ;
+        RECT 0.72 3.085 0.88 3.465 ;
         RECT 2.96 0.92 3.12 2.795 ;
         RECT 2.935 2.795 3.145 3.085 ;
-        RECT 1.445 2.795 1.655 3.55 ;
-        RECT 2.185 2.795 2.395 3.55 ;
+        RECT 2.96 3.085 3.12 3.465 ;
       LAYER Metal2 ;
         RECT 0 2.79 3.84 3.09 ;
     END
@@ -95,7 +97,9 @@ MACRO cssal_buf_1
         RECT 3.41 1.955 3.62 2.245 ;
         RECT 3.435 2.245 3.595 6.885 ;
       LAYER Metal2 ;
+        RECT 1.1 1.85 2.74 1.95 ;
         RECT 0 1.95 3.84 2.25 ;
+        RECT 1.1 2.25 2.74 2.55 ;
     END
   END EVAL
   PIN CX

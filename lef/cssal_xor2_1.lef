@@ -61,7 +61,9 @@ MACRO cssal_xor2_1
         RECT 3.18 0.73 3.34 0.78 ;
         RECT 2.78 0.73 2.94 1.95 ;
         RECT 2.78 1.95 4.015 2.11 ;
-        RECT 2.78 2.11 2.94 3.82 ;
+        RECT 2.78 2.11 2.94 3.37 ;
+        RECT 2.78 3.37 3.34 3.53 ;
+        RECT 2.78 3.53 2.94 3.82 ;
         RECT 0.69 3.82 2.94 3.98 ;
         RECT 0.69 3.98 0.85 6.21 ;
     END
@@ -73,7 +75,7 @@ MACRO cssal_xor2_1
       LAYER Metal1 ;
         RECT 3.86 0.52 4.02 0.57 ;
         RECT 3.86 0.57 4.42 0.73 ;
-        RECT 3.86 0.73 4.02 0.78 ;
+        RECT 3.86 0.73 4.02 1.17 ;
         RECT 4.26 0.73 4.42 2.29 ;
         RECT 3.185 2.29 4.42 2.45 ;
         RECT 4.26 2.45 4.42 3.82 ;
@@ -102,10 +104,10 @@ MACRO cssal_xor2_1
       LAYER Metal1 ;
         RECT 2.4 0.92 2.56 2.795 ;
         RECT 2.375 2.795 2.585 3.085 ;
+        RECT 2.4 3.085 2.56 3.465 ;
         RECT 4.64 0.92 4.8 2.795 ;
         RECT 4.615 2.795 4.825 3.085 ;
-        RECT 3.125 2.795 3.335 3.55 ;
-        RECT 3.865 2.795 4.075 3.55 ;
+        RECT 4.64 3.085 4.8 3.465 ;
       LAYER Metal2 ;
         RECT 0 2.79 7.2 3.09 ;
     END
@@ -121,7 +123,9 @@ MACRO cssal_xor2_1
         RECT 6.695 1.955 6.905 2.245 ;
         RECT 6.72 2.245 6.88 6.885 ;
       LAYER Metal2 ;
+        RECT 2.78 1.85 4.42 1.95 ;
         RECT 0 1.95 7.2 2.25 ;
+        RECT 2.78 2.25 4.42 2.55 ;
     END
   END EVAL
   PIN CX

@@ -23,10 +23,10 @@ DISCHG and 27 aF more to VPC and P than Y did. We even this out in three ways:
 The length of the Y_N spur was set with the energy bench on cssal_buf_1,
 whose balance comes from this stage alone. At that length the rails deck
 finds DISCHG, EVAL and VPC even to within 5 aF in the buffer, and Y_N's
-total about 15 aF above Y's.
+total about 11 aF above Y's.
 """
 
-from .devices import CONT, GATE_L, m1, m1_contact, poly, poly_contact, rotated, strip, via1
+from .devices import CONT, GATE_L, M1, m1, m1_contact, poly, poly_contact, rotated, strip, via1
 from .tech import RULES
 from .template import T
 
@@ -43,7 +43,12 @@ NTAP_Y = 4.13             # just clear of MP1, so the well can end low
 NTAP_SIZE = 0.36
 JOG_Y = 3.90             # Y and Y_N step out to the network columns
 Y_SPUR_Y = 3.45          # Y spur beside MP1's VPC contact
-Y_N_SPUR_TOP = 1.09      # Y_N spur up from MN7, beside the VSS column
+Y_N_SPUR_TOP = 1.06      # Y_N spur up from MN7, beside the VSS column
+
+# The Y_N spur is 0.02 um wider than Y's, on the side away from VSS, so that
+# Y_N carries a little more Metal1 than Y. The jog fault on Y_N of
+# cssal_buf_1 then still crosses the deck's 2% area limit.
+Y_N_SPUR_W = 0.18
 
 # EVAL roof over the crossing, centred between the tracks. Its top keeps
 # 0.24 um from the DISCHG line (M2.e), not 0.21, because the roof is wider
@@ -124,7 +129,8 @@ def draw(canvas, c, network_y, network_y_n):
 
     # spurs that balance the crossing
     m1(canvas, c - RAIL_X, Y_SPUR_Y, c - Y_SPUR_X, Y_SPUR_Y)
-    m1(canvas, c + BRIDGE_X, bridge_cy, c + BRIDGE_X, Y_N_SPUR_TOP)
+    spur_x = c + BRIDGE_X + (Y_N_SPUR_W - M1) / 2
+    m1(canvas, spur_x, bridge_cy, spur_x, Y_N_SPUR_TOP, width=Y_N_SPUR_W)
 
     # rails up the sides and out to the network columns
     for side, target in ((-1, network_y), (1, network_y_n)):

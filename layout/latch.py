@@ -10,20 +10,23 @@ to the right gate column and Y_N the upper one to the left column, and the two
 tracks see different things: the upper one lies over the edge of the n-well,
 next to P and below the DISCHG line, while the lower one lies under EVAL and
 next to the hold pair's VSS. In the first drawing Y_N coupled 42 aF more to
-DISCHG and 27 aF more to VPC and P than Y did. We even this out in three ways:
+DISCHG and 27 aF more to VPC and P than Y did. We even this out in two ways:
 
 - MP1's gate runs out under both rails to the DISCHG risers, so that no
   DISCHG pad stands over the crossing.
-- EVAL widens into a Metal2 roof over the crossing, centred between the two
-  tracks, so that both wires lie under it at the same depth.
 - Each rail gets a spur in the other's surroundings. Y has one beside MP1's
   VPC contact, as long as that contact allows, and Y_N one beside the hold
   pair's VSS column.
 
-The length of the Y_N spur was set with the energy bench on cssal_buf_1,
-whose balance comes from this stage alone. At that length the rails deck
-finds DISCHG, EVAL and VPC even to within 5 aF in the buffer, and Y_N's
-total about 11 aF above Y's.
+With these the rails deck finds DISCHG, EVAL and VPC even to within 6 aF in
+cssal_buf_1, and Y_N's total about 14 aF above Y's. The length of the Y_N
+spur was set with the energy bench on the buffer, whose balance comes from
+this stage alone, while the roof below was still drawn.
+
+A Metal2 roof on EVAL over both tracks evens DISCHG to within 1 aF, but it is
+left out. It is wider than 0.39 um, so routed Metal2 must keep 0.24 um from
+it (M2.e), and the block's detailed router then took two and a half times as
+long.
 """
 
 from .devices import CONT, GATE_L, M1, m1, m1_contact, poly, poly_contact, rotated, strip, via1
@@ -49,12 +52,6 @@ Y_N_SPUR_TOP = 1.06      # Y_N spur up from MN7, beside the VSS column
 # Y_N carries a little more Metal1 than Y. The jog fault on Y_N of
 # cssal_buf_1 then still crosses the deck's 2% area limit.
 Y_N_SPUR_W = 0.18
-
-# EVAL roof over the crossing, centred between the tracks. Its top keeps
-# 0.24 um from the DISCHG line (M2.e), not 0.21, because the roof is wider
-# than 0.39 um over more than 1 um.
-ROOF_HALF_HEIGHT = 0.35
-ROOF_X = 0.82
 
 # columns, from the cell centre (um)
 GATE_X = 0.285           # hold and PMOS gates
@@ -121,11 +118,6 @@ def draw(canvas, c, network_y, network_y_n):
     poly_contact(canvas, c - GATE_X, CROSS_N_Y)
     m1(canvas, c - GATE_X, CROSS_N_Y, c + RAIL_X, CROSS_N_Y)
     m1_contact(canvas, c - GATE_X, CROSS_N_Y, along="x")
-
-    # EVAL roof over both tracks
-    roof_y = (CROSS_Y + CROSS_N_Y) / 2
-    canvas.box("Metal2", c - ROOF_X, roof_y - ROOF_HALF_HEIGHT,
-               c + ROOF_X, roof_y + ROOF_HALF_HEIGHT)
 
     # spurs that balance the crossing
     m1(canvas, c - RAIL_X, Y_SPUR_Y, c - Y_SPUR_X, Y_SPUR_Y)

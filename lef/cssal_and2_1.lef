@@ -116,9 +116,7 @@ MACRO cssal_and2_1
         RECT 6.89 2.245 7.05 6.675 ;
         RECT 6.8 6.675 7.06 6.835 ;
       LAYER Metal2 ;
-        RECT 2.8 1.85 4.44 1.95 ;
         RECT 0 1.95 7.2 2.25 ;
-        RECT 2.8 2.25 4.44 2.55 ;
     END
   END EVAL
   PIN CX

@@ -98,9 +98,7 @@ MACRO cssal_buf_1
         RECT 3.41 1.955 3.62 2.245 ;
         RECT 3.435 2.245 3.595 6.885 ;
       LAYER Metal2 ;
-        RECT 1.1 1.85 2.74 1.95 ;
         RECT 0 1.95 3.84 2.25 ;
-        RECT 1.1 2.25 2.74 2.55 ;
     END
   END EVAL
   PIN CX

@@ -136,9 +136,7 @@ MACRO cssal_mux2_1
         RECT 6.91 2.245 7.07 6.675 ;
         RECT 6.67 6.675 7.07 6.835 ;
       LAYER Metal2 ;
-        RECT 2.78 1.85 4.42 1.95 ;
         RECT 0 1.95 7.2 2.25 ;
-        RECT 2.78 2.25 4.42 2.55 ;
     END
   END EVAL
   PIN CX

@@ -124,9 +124,7 @@ MACRO cssal_xor2_1
         RECT 6.695 1.955 6.905 2.245 ;
         RECT 6.72 2.245 6.88 6.885 ;
       LAYER Metal2 ;
-        RECT 2.78 1.85 4.42 1.95 ;
         RECT 0 1.95 7.2 2.25 ;
-        RECT 2.78 2.25 4.42 2.55 ;
     END
   END EVAL
   PIN CX

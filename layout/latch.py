@@ -29,7 +29,7 @@ it (M2.e), and the block's detailed router then took two and a half times as
 long.
 """
 
-from .devices import CONT, GATE_L, M1, m1, m1_contact, poly, poly_contact, rotated, strip, via1
+from .devices import CONT, GATE_L, m1, m1_contact, poly, poly_contact, rotated, strip, via1
 from .tech import RULES
 from .template import T
 
@@ -47,11 +47,6 @@ NTAP_SIZE = 0.36
 JOG_Y = 3.90             # Y and Y_N step out to the network columns
 Y_SPUR_Y = 3.45          # Y spur beside MP1's VPC contact
 Y_N_SPUR_TOP = 1.06      # Y_N spur up from MN7, beside the VSS column
-
-# The Y_N spur is 0.02 um wider than Y's, on the side away from VSS, so that
-# Y_N carries a little more Metal1 than Y. The jog fault on Y_N of
-# cssal_buf_1 then still crosses the deck's 2% area limit.
-Y_N_SPUR_W = 0.18
 
 # columns, from the cell centre (um)
 GATE_X = 0.285           # hold and PMOS gates
@@ -121,8 +116,7 @@ def draw(canvas, c, network_y, network_y_n):
 
     # spurs that balance the crossing
     m1(canvas, c - RAIL_X, Y_SPUR_Y, c - Y_SPUR_X, Y_SPUR_Y)
-    spur_x = c + BRIDGE_X + (Y_N_SPUR_W - M1) / 2
-    m1(canvas, spur_x, bridge_cy, spur_x, Y_N_SPUR_TOP, width=Y_N_SPUR_W)
+    m1(canvas, c + BRIDGE_X, bridge_cy, c + BRIDGE_X, Y_N_SPUR_TOP)
 
     # rails up the sides and out to the network columns
     for side, target in ((-1, network_y), (1, network_y_n)):

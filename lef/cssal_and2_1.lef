@@ -63,10 +63,9 @@ MACRO cssal_and2_1
     USE SIGNAL ;
     PORT
       LAYER Metal1 ;
-        RECT 3.88 0.52 4.04 0.56 ;
-        RECT 3.88 0.56 4.06 0.57 ;
+        RECT 3.88 0.52 4.04 0.57 ;
         RECT 3.88 0.57 4.44 0.73 ;
-        RECT 3.88 0.73 4.06 1.15 ;
+        RECT 3.88 0.73 4.04 1.14 ;
         RECT 4.28 0.73 4.44 2.29 ;
         RECT 3.205 2.29 4.44 2.45 ;
         RECT 4.28 2.45 4.44 3.82 ;

@@ -47,10 +47,9 @@ MACRO cssal_buf_1
     USE SIGNAL ;
     PORT
       LAYER Metal1 ;
-        RECT 2.18 0.52 2.34 0.56 ;
-        RECT 2.18 0.56 2.36 0.57 ;
+        RECT 2.18 0.52 2.34 0.57 ;
         RECT 2.18 0.57 2.74 0.73 ;
-        RECT 2.18 0.73 2.36 1.15 ;
+        RECT 2.18 0.73 2.34 1.14 ;
         RECT 2.58 0.73 2.74 2.29 ;
         RECT 1.505 2.29 2.74 2.45 ;
         RECT 2.58 2.45 2.74 3.82 ;

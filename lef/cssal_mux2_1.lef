@@ -83,10 +83,9 @@ MACRO cssal_mux2_1
     USE SIGNAL ;
     PORT
       LAYER Metal1 ;
-        RECT 3.86 0.52 4.02 0.56 ;
-        RECT 3.86 0.56 4.04 0.57 ;
+        RECT 3.86 0.52 4.02 0.57 ;
         RECT 3.86 0.57 4.42 0.73 ;
-        RECT 3.86 0.73 4.04 1.15 ;
+        RECT 3.86 0.73 4.02 1.14 ;
         RECT 4.26 0.73 4.42 2.29 ;
         RECT 3.185 2.29 4.42 2.45 ;
         RECT 4.26 2.45 4.42 3.82 ;

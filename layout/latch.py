@@ -19,9 +19,9 @@ DISCHG and 27 aF more to VPC and P than Y did. We even this out in two ways:
   pair's VSS column.
 
 With these the rails deck finds DISCHG, EVAL and VPC even to within 6 aF in
-cssal_buf_1, and Y_N's total about 14 aF above Y's. The length of the Y_N
+cssal_buf_1, and Y_N's total about 12 aF above Y's. The length of the Y_N
 spur was set with the energy bench on the buffer, whose balance comes from
-this stage alone, while the roof below was still drawn.
+this stage alone.
 
 A Metal2 roof on EVAL over both tracks evens DISCHG to within 1 aF, but it is
 left out. It is wider than 0.39 um, so routed Metal2 must keep 0.24 um from

@@ -26,14 +26,27 @@ rail with Y on its left and Y_N on its right. Above it are the hold pair MN1
 and MN2 with their common VSS in the middle, and at the foot of the n-well the
 PMOS pair MP2 and MP3 on the same two gate columns, so each side is an
 inverter whose poly runs straight from NMOS to PMOS. MP1 stands on the common
-source P of MP2 and MP3 as a vertical device, with its gate across it, DISCHG
-contacts on both sides and VPC at its head, next to the n-well tap.
+source P of MP2 and MP3 as a vertical device, with VPC at its head next to the
+n-well tap. DISCHG leaves MN7's gate on a poly run out to a riser on each side
+of the stage, and each riser carries on up past the DISCHG line to MP1's gate,
+which runs in poly across the cell to meet it.
 
 Y runs up the left side and Y_N up the right side as mirror images. The one
 place where they differ is the cross-coupling: Y reaches the right gate column
 on the lower of two Metal1 tracks between the NMOS and PMOS rows, and Y_N
-reaches the left column on the upper one. DISCHG leaves MN7 on a poly run to
-contacts on both sides, which rise on Metal1 to the DISCHG line.
+reaches the left column on the upper one. The tracks do not see the same
+surroundings. The upper one lies below the DISCHG line and over the n-well
+edge, next to P, and the lower one under the EVAL line and next to the hold
+pair's VSS. So each rail gets a short spur in the other's place: Y one at
+3.45 um beside MP1's VPC contact, and Y_N one up from MN7 beside the VSS
+column. With the spurs, and with MP1's gate taken out to the risers so that no
+DISCHG pad stands over the crossing, the buffer's rising set couples 556.5 and
+550.9 aF to DISCHG for A = 0 and A = 1 (it was 660.5 and 618.9 aF) and the
+deck's largest spread is 0.36% (it was 1.27%). These are from the final
+``signoff run`` of this change. A Metal2 roof on EVAL over both tracks evened
+DISCHG to within 1 aF in a trial, but routed Metal2 must keep 0.24 um from
+such a wide shape (M2.e), and the block's detailed router then took two and a
+half times as long, so it is not drawn.
 
 Networks
 --------
@@ -242,12 +255,3 @@ there with backward Euler and with tighter tolerances, and a cycle later with
 the DISCHG corner moved by 0.1 ps. With VSS tied to ground instead of a 0 V
 source the schematic finished, but the extracted netlist stopped at the same
 instant on the S_N source.
-
-The output stage of every cell has one crossing, of its cross-coupled gates,
-and Y_N's wire runs nearer the DISCHG line than Y's, which runs under the EVAL
-line. The rising set therefore couples about 42 aF more to DISCHG when Y_N
-rises. In the buffer, whose totals are small, that is 1.27% and misses the
-limit. The crossing cannot be a mirror image, because a wire and its mirror
-image must meet on the centre line, and no second layer fits between the EVAL
-and DISCHG lines. A compensation in the shared output stage would move the
-Y side of the AND and XOR sums by the same 42 aF.

@@ -1,8 +1,16 @@
-"""cssal_mux2_1: Y = S ? B : A, drawn as a mirror image about the centre line.
+"""cssal_mux2_1: Y = S ? B : A.
 
 The network strip, with a short Cx strip (Y | CX | NY) beyond each end:
 
-    X | A_N | N2 | S_N | NY | S | N1 | B_N | X | B | N1_N | S | NY_N | S_N | N2_N | A | X
+    X | B_N | N1 | S | NY | S_N | N2 | A_N | X | B | N1_N | S | NY_N | S_N | N2_N | A | X
+
+The left half is the right half turned end for end, so the centre mirror maps
+S onto S_N, A onto B_N and A_N onto B. Each select net joins one outer and one
+inner gate, so the two joins are equally long and must cross once. S_N crosses
+over S on Metal1, and S carries the same Metal1 and contacts on its own side.
+The stubs and tails on both nets level their coupling to VPC and to the Y and
+Y_N sides. Their lengths were set with the rails deck and the energy bench, and
+they keep the two nets equal on every layer.
 """
 
 from . import latch
@@ -13,12 +21,12 @@ from .template import T
 SITES = 15
 PORTS = "A A_N B B_N S S_N Y Y_N VPC DISCHG EVAL CX VSS"
 
-# left-half columns, distance from the centre (um)
-B_GATE = 0.535
-S_GATE = 0.895
+# columns from the centre (um)
+INNER_GATE = 0.535       # A_N left, B right
+INNER_SELECT = 0.895     # S_N left, S right
 NY_X = 1.15
-S_N_GATE = 1.405
-A_GATE = 1.765
+OUTER_SELECT = 1.405     # S left, S_N right
+OUTER_GATE = 1.765       # B_N left, A right
 X_END = 2.02
 NY_CX = 2.53
 CX_GATE = 2.785
@@ -28,13 +36,22 @@ EVAL_PAD_X = 3.20
 EVAL_X = 3.39
 
 # pin pads, moved off their gates to clear the next gate or pad
-B_PIN_X = 0.495
-S_N_PIN_X = 1.36
-A_PIN_X = 1.84
+INNER_PIN_X = 0.495
+SELECT_PIN_X = 1.36
+OUTER_PIN_X = 1.84
+
+# select joins (um)
+UPPER_Y = 5.13           # inner gates, as high as a contact pad fits under the pins
+LOWER_Y = 4.735          # outer gates, one contact pad below the upper track
+S_RISE_X = 0.40          # S steps up, left of the centre
+S_N_END_X = 0.06         # S_N back on poly, right of the centre
+S_STUB_X = 0.48
+S_STUB_BOTTOM = 4.215    # over the n-well, for VPC coupling
+S_N_STUB_TOP = 5.50
+S_TAIL_Y = 5.225
+S_N_TAIL_Y = 4.775
 
 # rows (um)
-S_RUN_Y = 5.215          # S gates joined under the B and B_N pins
-S_N_RUN_Y = 5.14         # Metal1 joining the S_N pins, as high as the pins allow
 X_RUN_Y = 6.25           # Metal2 run joining the three X contacts
 NY_RUN_Y = 6.66          # Metal1 from NY to its Cx strip
 CX_JOG_Y = 4.80
@@ -47,7 +64,7 @@ def draw(canvas, width):
 
     # network strip and the two Cx strips
     gates = [(c + side * d, 0.5) for side in (-1, 1)
-             for d in (B_GATE, S_GATE, S_N_GATE, A_GATE)]
+             for d in (INNER_GATE, INNER_SELECT, OUTER_SELECT, OUTER_GATE)]
     contacts = [c] + [c + side * d for side in (-1, 1) for d in (NY_X, X_END)]
     cy = strip(canvas, NETWORK_Y, gates, contacts)
     for side in (-1, 1):
@@ -94,25 +111,40 @@ def draw(canvas, width):
         via1(canvas, riser, phase["EVAL"])
     poly(canvas, c - EVAL_PAD_X, EVAL_Y, c + EVAL_PAD_X, EVAL_Y)
 
-    # A, A_N, B and B_N pins on their own gates
-    for side, names in ((-1, ("A_N", "B_N")), (1, ("A", "B"))):
-        for net, gate, pin in zip(names, (A_GATE, B_GATE), (A_PIN_X, B_PIN_X)):
+    # data pins on their own gates
+    for side, names in ((-1, ("A_N", "B_N")), (1, ("B", "A"))):
+        for net, gate, pin in zip(names, (INNER_GATE, OUTER_GATE), (INNER_PIN_X, OUTER_PIN_X)):
             poly(canvas, c + side * gate, NETWORK_Y - 0.18, c + side * gate, PIN_Y)
             input_pin(canvas, net, c + side * pin, PIN_Y)
 
-    # S: inner gates joined under the B pins, pin on the centre line
-    for side in (-1, 1):
-        poly(canvas, c + side * S_GATE, NETWORK_Y - 0.18, c + side * S_GATE, S_RUN_Y)
-    poly(canvas, c - S_GATE, S_RUN_Y, c + S_GATE, S_RUN_Y)
-    poly(canvas, c, S_RUN_Y, c, PIN_Y)
-    input_pin(canvas, "S", c, PIN_Y)
+    # select pins on the outer gates, which run on down to the lower track
+    for side, net in ((-1, "S"), (1, "S_N")):
+        gate = c + side * OUTER_SELECT
+        poly(canvas, gate, NETWORK_Y - 0.18, gate, LOWER_Y)
+        input_pin(canvas, net, c + side * SELECT_PIN_X, PIN_Y)
 
-    # S_N: a pin pad on each outer gate, joined on Metal1 across the S run,
-    # as high as the pins allow to keep it away from the n-well (VPC) and the
-    # output stage's Y and Y_N wiring
+    # select pin tails
+    m1(canvas, c - OUTER_SELECT, S_TAIL_Y, c - OUTER_SELECT, PIN_Y)
+    m1(canvas, c + OUTER_SELECT, S_N_TAIL_Y, c + OUTER_SELECT, PIN_Y)
+
+    # inner select gates down to the upper track
     for side in (-1, 1):
-        pin = c + side * S_N_PIN_X
-        poly(canvas, c + side * S_N_GATE, NETWORK_Y - 0.18, c + side * S_N_GATE, PIN_Y)
-        input_pin(canvas, "S_N", pin, PIN_Y)
-        m1(canvas, pin, S_N_RUN_Y, pin, PIN_Y)
-    m1(canvas, c - S_N_PIN_X, S_N_RUN_Y, c + S_N_PIN_X, S_N_RUN_Y)
+        gate = c + side * INNER_SELECT
+        poly(canvas, gate, NETWORK_Y - 0.18, gate, UPPER_Y)
+
+    # S: lower track, up, then Metal1 to its inner gate
+    poly(canvas, c - OUTER_SELECT, LOWER_Y, c - S_RISE_X, LOWER_Y)
+    poly(canvas, c - S_RISE_X, LOWER_Y, c - S_RISE_X, UPPER_Y)
+    for x in (c - S_RISE_X, c + INNER_SELECT):
+        poly_contact(canvas, x, UPPER_Y)
+        m1_contact(canvas, x, UPPER_Y, along="x")
+    m1(canvas, c - S_RISE_X, UPPER_Y, c + INNER_SELECT, UPPER_Y)
+    m1(canvas, c + S_STUB_X, UPPER_Y, c + S_STUB_X, S_STUB_BOTTOM)
+
+    # S_N: Metal1 from its inner gate down across S to the lower track
+    poly(canvas, c + S_N_END_X, LOWER_Y, c + OUTER_SELECT, LOWER_Y)
+    for x, y in ((c - INNER_SELECT, UPPER_Y), (c + S_N_END_X, LOWER_Y)):
+        poly_contact(canvas, x, y)
+        m1_contact(canvas, x, y, along="x")
+    m1(canvas, c - INNER_SELECT, S_N_STUB_TOP, c - INNER_SELECT, LOWER_Y)
+    m1(canvas, c - INNER_SELECT, LOWER_Y, c + S_N_END_X, LOWER_Y)

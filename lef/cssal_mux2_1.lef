@@ -22,7 +22,7 @@ MACRO cssal_mux2_1
     USE SIGNAL ;
     PORT
       LAYER Metal1 ;
-        RECT 1.63 5.4 1.89 5.76 ;
+        RECT 2.975 5.4 3.235 5.76 ;
     END
   END A_N
   PIN B
@@ -38,7 +38,7 @@ MACRO cssal_mux2_1
     USE SIGNAL ;
     PORT
       LAYER Metal1 ;
-        RECT 2.975 5.4 3.235 5.76 ;
+        RECT 1.63 5.4 1.89 5.76 ;
     END
   END B_N
   PIN S
@@ -46,7 +46,8 @@ MACRO cssal_mux2_1
     USE SIGNAL ;
     PORT
       LAYER Metal1 ;
-        RECT 3.47 5.4 3.73 5.76 ;
+        RECT 2.115 5.145 2.275 5.4 ;
+        RECT 2.11 5.4 2.37 5.76 ;
     END
   END S
   PIN S_N
@@ -54,10 +55,7 @@ MACRO cssal_mux2_1
     USE SIGNAL ;
     PORT
       LAYER Metal1 ;
-        RECT 2.16 5.06 5.04 5.22 ;
-        RECT 2.16 5.22 2.32 5.4 ;
-        RECT 4.88 5.22 5.04 5.4 ;
-        RECT 2.11 5.4 2.37 5.76 ;
+        RECT 4.925 4.695 5.085 5.4 ;
         RECT 4.83 5.4 5.09 5.76 ;
     END
   END S_N
@@ -162,6 +160,12 @@ MACRO cssal_mux2_1
   END VSS
   OBS
     LAYER Metal1 ;
+      RECT 4 4.135 4.16 5.05 ;
+      RECT 3.07 5.05 4.625 5.21 ;
+      RECT 2.625 4.655 3.79 4.815 ;
+      RECT 2.625 4.815 2.785 5.05 ;
+      RECT 2.575 5.05 2.835 5.21 ;
+      RECT 2.625 5.21 2.785 5.58 ;
       RECT 1.475 5.95 1.685 6.395 ;
       RECT 3.495 5.95 3.705 6.395 ;
       RECT 5.515 5.95 5.725 6.395 ;

@@ -141,6 +141,13 @@ def draw(canvas, width):
     m1(canvas, c - S_RISE_X, UPPER_Y, c + INNER_SELECT, UPPER_Y)
     m1(canvas, c + S_STUB_X, UPPER_Y, c + S_STUB_X, S_STUB_BOTTOM)
 
+    # S is a pin on its run as well, so the router can reach it in the gap
+    # between the A_N and B pads. In rows whose Metal3 tracks leave one Via2
+    # place between the X run and the CX line, the pads alone crowd that
+    # track, and the detailed router iterated long on the select pins.
+    canvas.box("Metal1.pin", c - S_RISE_X, UPPER_Y - 0.08, c + INNER_SELECT, UPPER_Y + 0.08)
+    canvas.label("Metal1.text", "S", c, UPPER_Y)
+
     # S_N: Metal1 from its inner gate down across S to the lower track
     poly(canvas, c + S_N_END_X, LOWER_Y, c + OUTER_SELECT, LOWER_Y)
     for x, y in ((c - INNER_SELECT, UPPER_Y), (c + S_N_END_X, LOWER_Y)):

@@ -46,6 +46,8 @@ MACRO cssal_mux2_1
     USE SIGNAL ;
     PORT
       LAYER Metal1 ;
+        RECT 4 4.135 4.16 5.05 ;
+        RECT 3.07 5.05 4.625 5.21 ;
         RECT 2.115 5.145 2.275 5.4 ;
         RECT 2.11 5.4 2.37 5.76 ;
     END
@@ -160,8 +162,6 @@ MACRO cssal_mux2_1
   END VSS
   OBS
     LAYER Metal1 ;
-      RECT 4 4.135 4.16 5.05 ;
-      RECT 3.07 5.05 4.625 5.21 ;
       RECT 2.625 4.655 3.79 4.815 ;
       RECT 2.625 4.815 2.785 5.05 ;
       RECT 2.575 5.05 2.835 5.21 ;

@@ -146,25 +146,44 @@ vector the falling rail reaches X through two devices, and the rising side is
 the rising rail and one internal node, with four device terminals. The
 network maps onto itself when NY and NY_N are exchanged and A and B are
 complemented, so its halves can be drawn as mirror images, and N1/N1_N and
-N2/N2_N are the twin nodes that the rail-balance deck pairs by name. The same
-command with ``check NETLIST CELL`` judges a drawn cell's schematic network,
-and the buffer, AND and XOR pass it.
+N2/N2_N are the twin nodes that the rail-balance deck pairs by name.
+``python3 -m obrail.networks NETLIST CELL`` judges a drawn cell's schematic
+network by the same rule, and the buffer, AND and XOR pass it.
 
 ``cssal_mux2_1`` is drawn as a mirror image about the centre line, like the
-buffer. The network is one strip, with a short CX strip (Y | CX | NY) beyond
-each end::
+buffer, but S must map onto S_N. The network is one strip, with a short CX
+strip (Y | CX | NY) beyond each end, and its left half is the right half
+turned end for end::
 
-    X | A_N | N2 | S_N | NY | S | N1 | B_N | X | B | N1_N | S | NY_N | S_N | N2_N | A | X
+    X | B_N | N1 | S | NY | S_N | N2 | A_N | X | B | N1_N | S | NY_N | S_N | N2_N | A | X
+
+The centre mirror then maps S onto S_N, A onto B_N and A_N onto B, while the
+devices and the LVS netlist stay those of the search. Each select net joins
+one outer and one inner gate, so both joins are equally long and they must
+cross once. The inner gates end on an upper poly track at 5.13 um and the
+outer gates run through their pins on to a lower track at 4.735 um. S_N
+crosses over S on Metal1, from a contact on its inner gate down to the lower
+track, and S carries the same Metal1 and contacts on the upper track to its
+inner gate, so each select net has three contacts and equal metal on every
+layer. Mirroring alone is not enough, because each select net must also couple
+equally to the Y and Y_N sides and to VPC (each aF of select-to-VPC difference
+costs about 1.4 aJ at 1.25 MHz, and the deck does not see it). A stub on S
+down over the n-well, a short stub on S_N beside its inner gate and Metal1
+tails down both outer select gates level those couplings to 87.2 and 87.7 aF.
+Their lengths were set with the deck and the energy bench.
+
+S's Metal1 run between the A_N and B pads is a pin as well as its pad. In the
+block's lower rows the pin row lies between the CX line and the X run on
+Metal2, and only one Metal3 track there has room for a Via2. With one pad for
+each select net on that track the detailed router iterated for half an hour on
+Metal2 spacing to the X run and the CX line; with S also reachable in the free
+centre of the pin row, the MUX2 left no violation after the fourth iteration.
 
 MN8 stands on the middle X, and the X contacts at the two ends of the strip
 join it on a Metal2 run just above the strip. Each NY reaches its CX strip on a
-Metal1 run above the network. The two S gates are the inner pair and meet on a
-poly run under the B and B_N pins, with the S pin on the centre line. Each S_N
-gate carries its own pin pad, and the two pads are joined on Metal1 below the S
-run. EVAL runs on poly from MN8 across the strip to a contact over each CX
-strip and drops to its line outside Y and Y_N. Only S, S_N, X and EVAL cross
-the centre line, and each maps onto itself, so the halves differ only in the
-output stage. The EVAL risers and the CX strips set the width at 15 sites.
+Metal1 run above the network. EVAL runs on poly from MN8 across the strip to a
+contact over each CX strip and drops to its line outside Y and Y_N. The EVAL
+risers and the CX strips set the width at 15 sites.
 
 Checks run
 ----------

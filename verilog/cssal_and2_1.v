@@ -10,9 +10,9 @@ module cssal_and2_1 (A, A_N, B, B_N, Y, Y_N, DISCHG, EVAL, CX);
   assign Y_N = A_N | B_N;
 
   specify
-    (A => Y) = (0.6220, 0.1508);
-    (B => Y) = (0.6721, 0.1851);
-    (A_N => Y_N) = (0.6186, 0.1514);
-    (B_N => Y_N) = (0.6936, 0.1751);
+    (A => Y) = (0.6245, 0.1507);
+    (B => Y) = (0.6747, 0.1849);
+    (A_N => Y_N) = (0.6210, 0.1511);
+    (B_N => Y_N) = (0.6961, 0.1750);
   endspecify
 endmodule

@@ -10,7 +10,7 @@ module cssal_buf_1 (A, A_N, Y, Y_N, DISCHG, EVAL, CX);
   assign Y_N = A_N;
 
   specify
-    (A => Y) = (0.4315, 0.1071);
-    (A_N => Y_N) = (0.4317, 0.1072);
+    (A => Y) = (0.4333, 0.1070);
+    (A_N => Y_N) = (0.4334, 0.1070);
   endspecify
 endmodule

@@ -10,9 +10,9 @@ module cssal_xor2_1 (A, A_N, B, B_N, Y, Y_N, DISCHG, EVAL, CX);
   assign Y_N = ~(A_N ^ B_N);
 
   specify
-    (A => Y) = (0.6057, 0.1467);
-    (B => Y) = (0.6762, 0.1764);
-    (A_N => Y_N) = (0.6067, 0.1467);
-    (B_N => Y_N) = (0.6765, 0.1766);
+    (A => Y) = (0.6079, 0.1465);
+    (B => Y) = (0.6788, 0.1762);
+    (A_N => Y_N) = (0.6090, 0.1465);
+    (B_N => Y_N) = (0.6789, 0.1764);
   endspecify
 endmodule

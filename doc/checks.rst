@@ -59,33 +59,36 @@ VSS and PMOS junctions the n-well, which is VPC in our cells.
 Results
 ~~~~~~~
 
-These figures come from the final ``signoff run`` of the third AND layout,
-with the deck (the ``rails_*`` benches, reports in ``build/rails/``).
+These figures come from the ``rails_*`` benches of the final ``signoff run``
+of this change.
 
 =================  ==========  =========  ==========================================================
 Cell               cap (%)     layers     where the largest spread is
 =================  ==========  =========  ==========================================================
-``cssal_buf_1``    1.27        0          rising set to DISCHG, 660.5 aF (A=0) against 618.9 aF (A=1)
-``cssal_and2_1``   0.82        0          falling total, 6.48 fF (AB=00) against 6.43 fF (AB=11)
-``cssal_xor2_1``   0.81        0          rising total, 5.61 fF (AB=11) against 5.56 fF (AB=10)
-``cssal_mux2_1``   1.40        2          rising set to the active S rail, 63.6 aF against 5.1 aF
+``cssal_buf_1``    0.36        0          rising total, 3272.6 aF (A=0) against 3260.8 aF (A=1)
+``cssal_and2_1``   0.82        0          falling total, 6.47 fF (AB=00) against 6.42 fF (AB=11)
+``cssal_xor2_1``   0.80        0          rising total, 5.59 fF (AB=11) against 5.55 fF (AB=10)
+``cssal_mux2_1``   0.75        0          rising set to the active A or B rail, 31.3 aF against 0
 =================  ==========  =========  ==========================================================
 
-Every cell has equal cut counts on every named pair except the MUX2, whose S
-has one contact and S_N two. The AND's first layout measured 14.55%, with the
-rising set coupled 0.63 fF to EVAL at AB=11 and 0.04 fF in the other vectors,
-because its EVAL riser ran beside Y only, and the XOR's first layout 9.72%,
-from N1 and N1_N crossing the cell on two Metal2 levels. Both pass now (see
-Cells, Balance). The output stage's crossing gives every cell a rising-set
-spread of about 42 aF to DISCHG, which is 1.27% of the buffer's small totals
-and misses there. The junction part of every set is the same in every vector
-in all four cells, so the spreads come from the wiring. Each miss stands on
-``signoff/pending`` with its figure.
+Every cell has equal cut counts on every named pair. The AND's first layout
+measured 14.55%, with the rising set coupled 0.63 fF to EVAL at AB=11 and
+0.04 fF in the other vectors, because its EVAL riser ran beside Y only, and
+the XOR's first layout 9.72%, from N1 and N1_N crossing the cell on two Metal2
+levels. The output stage's crossing used to give every cell a rising-set
+spread of about 42 aF to DISCHG, 1.27% of the buffer's small totals; the spurs
+of the mended stage bring it to 5.7 aF (Cells, Output stage). The MUX2's S and
+S_N, drawn differently at first (1.40%, with S on one contact and S_N on two),
+are now mirror images with equal metal and contacts. The junction part of
+every set is the same in every vector in all four cells, so the spreads come
+from the wiring.
 
-Two faults check the geometry half on the buffer. A Metal1 jog of 0.16 by
-0.16 um on Y_N, the rail whose wiring the clean report shows larger, lands
-just past the area limit and fails ``rails_buf_layers``, and one extra contact
-on NY fails ``rails_buf_cuts``. Both pass LVS.
+Three faults check the geometry half. A Metal1 jog of 0.16 by 0.21 um on the
+buffer's Y_N, the rail whose wiring the clean report shows larger, lands just
+past the area limit and fails ``rails_buf_layers``, and one extra contact on
+the buffer's NY fails ``rails_buf_cuts``. A Metal1 jog of 0.08 by 0.16 um on
+the MUX2's S stub, the kind of change that the open S/S_N rows once hid,
+fails ``rails_mux2_layers``. All three pass LVS.
 
 Second extractor
 ~~~~~~~~~~~~~~~~

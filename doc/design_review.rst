@@ -63,12 +63,12 @@ First review
      - ngspice stopped with "Timestep too small" and exited 0, and the short vectors read as zero energy.
      - serious
      - Step T/2000; fail on an abort in the log or on vectors that end early.
-     - ``obrail/ngspice.py`` fails a run on an abort in the log or on short vectors, for the function test and the energy bench alike; ``tests/test_function.py`` and ``tests/test_energy.py`` run an aborting deck. The MUX2's rerun at T/4000 aborts at 125 MHz exactly this way, and the bench fails its tt run (``signoff/pending``).
+     - ``obrail/ngspice.py`` fails a run on an abort in the log or on short vectors, for the function test and the energy bench alike; ``tests/test_function.py`` and ``tests/test_energy.py`` run an aborting deck. The MUX2's rerun at T/4000 aborted at 125 MHz exactly this way, once the time value's last place grew past about five minimum steps; the bench now cuts a walk into transients of at most 1.8e5 maximum steps (``doc/results.rst``, Long walks), and ``tests/test_energy.py`` holds a cut walk to the energies of the whole one.
    * - R10
      - A 5% agreement of two integrals of the same vectors says nothing of step error.
      - minor
      - A half-step rerun must move no NED by more than 0.1 points.
-     - ``step_shift_pp`` is 0.013, 0.022 and 0.022 points for the buffer, AND and XOR at tt; the MUX2's rerun aborts (R9).
+     - ``step_shift_pp`` is 0.014, 0.013, 0.006 and 0.013 points for the buffer, AND, XOR and MUX2 at tt in the final ``signoff run`` of this change.
    * - R11
      - The article's table rounds energies to 0.01 fJ, so a fixed 0.01 point tolerance lists correct rows as misses.
      - minor
@@ -172,3 +172,30 @@ branch-symmetry check on the extracted buffer and AND.
      - minor
      - NY and NY_N exchanged in the listed network.
      - ``cssal_xor2_1`` is drawn with the corrected network (NY-A-N1 and N1-B-X give Y = 0 for A = B = 1). The ``signoff`` logic check passes on it at tt and ss, and the adiabatic function test passes every vector of the extracted cell.
+
+Review of the study, the extra cells and the budgets
+----------------------------------------------------
+
+This review read the plan for the reference comparison, the enable driver, the
+tap and end cells and the budgets. Its rows that bear on parts built so far are
+here; the others join the table with the parts that they concern.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 34 8 25 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - E5
+     - The budget counted from a two-core time that predated the final layouts, and the plan's parts summed to 47 minutes against its own 45-minute gate.
+     - serious
+     - Measure the two-core time again first, and give every part a line.
+     - ``doc/ci.rst`` holds a whole ``.ci/run`` held to two cores in a clean clone with an empty HOME, step by step, with the tests on both cores.
+   * - E10
+     - NED rows at the nominal typical corner hide device mismatch: eight samples of the extracted AND gave 0.55 to 7.3% at 12.5 MHz against 0.65% nominal, and the bench ignored ``$SIGNOFF_HEADER``.
+     - serious
+     - The bench takes its models from ``$SIGNOFF_HEADER``; mismatch benches of the AND and XOR feed locked stretch rows of ten samples.
+     - ``mismatch_and2`` and ``mismatch_xor2`` run in every ``signoff run``; ``tests/test_energy.py`` shows that the header's models reach the extracted buffer (two seeds of ``mos_tt_mismatch`` give different energies, ``mos_tt`` the same as the bench's own). Ten samples gave a mean NED of 3.25% (AND) and 2.51% (XOR) against 0.68% and 0.45% nominal (``doc/results.rst``). Both stretch rows miss, and which devices matter is not studied yet.

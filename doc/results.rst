@@ -51,34 +51,40 @@ Our cells
 These figures come from the ``energy_*`` benches of the final ``signoff run``
 of this change, on the cells as committed, at tt (1.2 V, 25 C) and ss (1.08 V,
 125 C). The schematic AND is the same bench on ``netlist/cssal_and2_1.spice``,
-run once at tt.
+run once at tt on an earlier change (the schematic has not changed since).
 
 ==========================  ======  =========================  =====================  =========================
 Cell                        Corner  NED 1.25 / 12.5 / 125 (%)  NSD (%)                NED all lines (%)
 ==========================  ======  =========================  =====================  =========================
-``cssal_buf_1``             tt      0.012 / 0.109 / 0.45       0.006 / 0.054 / 0.16   2.08 / 1.76 / 1.49
-``cssal_buf_1``             ss      0.023 / 0.142 / 2.08
-``cssal_and2_1``            tt      0.77 / 0.65 / 8.99         0.33 / 0.27 / 2.80     2.30 / 1.94 / 10.50
-``cssal_and2_1``            ss      0.87 / 0.63 / 15.16
-``cssal_xor2_1``            tt      0.49 / 0.50 / 8.24         0.20 / 0.22 / 3.29     2.64 / 2.06 / 11.15
-``cssal_xor2_1``            ss      0.48 / 0.53 / 14.36
-``cssal_mux2_1``            tt      no figure (below)
-``cssal_mux2_1``            ss      1.53 / 1.19 / 7.48
+``cssal_buf_1``             tt      0.094 / 0.016 / 0.30       0.047 / 0.008 / 0.11   2.02 / 1.71 / 1.40
+``cssal_buf_1``             ss      0.080 / 0.016 / 1.85
+``cssal_and2_1``            tt      0.77 / 0.68 / 8.77         0.34 / 0.29 / 2.70     2.47 / 2.01 / 10.21
+``cssal_and2_1``            ss      0.89 / 0.68 / 15.35
+``cssal_xor2_1``            tt      0.48 / 0.45 / 7.84         0.20 / 0.21 / 3.18     2.67 / 2.01 / 10.81
+``cssal_xor2_1``            ss      0.47 / 0.46 / 14.25
+``cssal_mux2_1``            tt      1.13 / 0.92 / 3.28         0.36 / 0.29 / 1.03     6.09 / 4.89 / 4.33
+``cssal_mux2_1``            ss      1.09 / 0.82 / 7.37
 schematic ``cssal_and2_1``  tt      0.047 / 0.067 / 6.67       0.021 / 0.028 / 1.89   3.59 / 3.26 / 6.98
 ==========================  ======  =========================  =====================  =========================
 
 The buffer, AND and XOR meet every NED row at tt. The AND and XOR got there by
 the redraws under Cells, Balance: their first layouts measured 13.59 / 12.55 /
-18.02% and 4.16 / 3.29 / 10.40%. At 125 MHz the energy also depends on the
-previous vector, and the AND stays 2.3 points above its schematic. At ss and
-125 MHz every NED grows, as the review of the plan found. The energies of the
-control lines and of the inputs come out negative in every cell, so these
-lines take back more than they give in a cycle; this is measured and not yet
-explained. The MUX2 has no tt figure because its rerun at half the step
-(T/4000) stops at 125 MHz with "Timestep too small" at 506 ns (Cells,
-Balance). The bench fails the whole run then, and its runs at T/2000 give
-1.51%, 1.25% and 3.28%, over the limit at the two low rates, because its S and
-S_N are drawn differently.
+18.02% and 4.16 / 3.29 / 10.40%. The mended output stage (Cells, Output
+stage) took the buffer's DISCHG imbalance out; it moved the AND and XOR by a
+few hundredths of a point. At 125 MHz the energy also depends on the previous
+vector, and the AND stays 2.1 points above its schematic. At ss and 125 MHz
+every NED grows, as the review of the plan found. The energies of the control
+lines and of the inputs come out negative in every cell, so these lines take
+back more than they give in a cycle; this is measured and not yet explained.
+
+The MUX2 with its select pair drawn alike meets its rows at 12.5 and 125 MHz
+but misses at 1.25 MHz by 0.13 points. Its output value is balanced (the mean
+energy of the vectors with Y = 1 and Y = 0 differs by 1 aJ), and what is left
+comes from the data rails: A and B_N sit on the outer gates of the strip and
+couple more to the output rail of their side, to NY, X and CX than A_N and B,
+so a vector with A high costs about 23 aJ more and one with B_N high about
+22 aJ more. The half-step rerun at 125 MHz now completes (Long walks), and
+moves no NED by more than 0.013 points.
 
 Driven by real buffers
 ----------------------
@@ -92,46 +98,76 @@ phase before them.
 ==========================  ==================  ==================
 Figure                      ideal sources       driven by buffers
 ==========================  ==================  ==================
-VPC NED (%)                 0.65                0.59
-VPC NSD (%)                 0.27                0.24
-Emin (fJ)                   6.852 (01 -> 00)    6.840 (11 -> 00)
-Emax (fJ)                   6.897 (10 -> 11)    6.881 (00 -> 11)
-lowest high level (% VDD)   99.95               99.95
+VPC NED (%)                 0.68                0.63
+VPC NSD (%)                 0.29                0.26
+Emin (fJ)                   6.757 (01 -> 00)    6.745 (11 -> 00)
+Emax (fJ)                   6.803 (10 -> 11)    6.788 (00 -> 11)
+lowest high level (% VDD)   99.94               99.95
 ==========================  ==================  ==================
 
 Driven, the AND takes about 0.01 fJ less from its VPC a transition, and its
-NED stays under 1%. The buffers' VPC takes 7.84 to 8.02 fJ a transition (NED
-2.27%), and all lines of the driven run together have an NED of 1.53%. These
+NED stays under 1%. The buffers' VPC takes 7.63 to 7.80 fJ a transition (NED
+2.19%), and all lines of the driven run together have an NED of 1.50%. These
 figures come from one run of the command on the netlists that the final
-extraction of this change wrote, with the AND of the third layout. On the AND's first layout
-the same run gave 12.84% driven against 12.55% with ideal sources, with the
-same grouping of energies, so that imbalance was the AND's own.
+extraction of this change wrote. On the AND's first layout the same run gave
+12.84% driven against 12.55% with ideal sources, with the same grouping of
+energies, so that imbalance was the AND's own.
 
 ``make plots`` draws the power-clock current of every cell over the whole
 walk at each rate, with the cycles of the worst and best transitions marked,
-under ``build/plots/``. It fails at the end while the MUX2's bench fails, but
-draws every plot first.
+under ``build/plots/``. When a bench fails it still draws every other plot
+before it reports the failure. It was not run on this change.
 
 Cross-checks
 ------------
 
-=======================================================  ==========  ==========  ==========
-Check                                                    buffer      AND         XOR
-=======================================================  ==========  ==========  ==========
-ngspice's integral against our trapezoid sum (%)         0.023       0.016       0.015
-largest change of an NED at half the step, tt (points)   0.012       0.006       0.006
-lowest high level of a rail in hold, tt and ss (% VDD)   98.93       98.83       98.73
-=======================================================  ==========  ==========  ==========
+=======================================================  ==========  ==========  ==========  ==========
+Check                                                    buffer      AND         XOR         MUX2
+=======================================================  ==========  ==========  ==========  ==========
+ngspice's integral against our trapezoid sum (%)         0.022       0.020       0.014       0.021
+largest change of an NED at half the step, tt (points)   0.014       0.013       0.006       0.013
+lowest high level of a rail in hold, tt and ss (% VDD)   98.96       98.84       98.74       98.95
+=======================================================  ==========  ==========  ==========  ==========
 
 ``tests/test_energy.py`` holds the integration against two hand values on an
 RC load (RC/tau = 0.01) driven by the template's ramps: the cycle energy of
 both ramps, E = 2 (RC/tau) C V^2 [1 - (RC/tau)(1 - exp(-tau/RC))], and with a
-step in place of the ramps, C V^2. Both agree within 1%.
+step in place of the ramps, C V^2. Both agree within 1%. A second simulation
+checks the bench on an extracted cell: every transition of the extracted AND
+at 125 MHz is simulated again alone, after a setup cycle of its previous
+vector, and integrated by a measure written in the test, and each energy must
+land on the same transition within 0.2%. The AND's transitions differ by
+8.8% there, so a shifted or exchanged map from cycles to transitions, or an
+integral off by a factor, fails it.
 
-Three faults plant one failing transition among 16 on the schematic AND, one
-at each rate: in one cycle the active rail of A starts its ramp a quarter
-period late. The bench's check mode finds NED of 55%, 59% and 54% and names
-00 -> 11 as the transition farthest from the mean.
+Three faults plant one failing transition among 16 on the extracted AND of
+the run, one at each rate: in one cycle the active rail of A starts its ramp a
+quarter period late. In the final ``signoff run`` of this change the bench's
+check mode found NED of 34.2%, 41.4% and 38.2% at 1.25, 12.5 and 125 MHz, and
+named 00 -> 11 as the transition farthest from the mean each time. They ran
+on the schematic AND before, while the extracted AND missed its rows.
+
+Device mismatch
+---------------
+
+``mismatch_and2`` and ``mismatch_xor2`` run the energy bench at 12.5 MHz
+alone, and ``signoff`` samples each ten times with the kit's mismatch models
+(``mos_tt_mismatch``) and seeds 1 to 10, through the model header that it
+hands the bench. The stretch rows bind the mean NED to 1%, and both miss.
+These are the samples of the final ``signoff run`` of this change.
+
+=======  =====  =====  =====  =====  =====  =====  =====  =====  =====  =====  =====
+Cell     1      2      3      4      5      6      7      8      9      10     mean
+=======  =====  =====  =====  =====  =====  =====  =====  =====  =====  =====  =====
+AND      7.01   0.69   1.19   4.68   3.11   0.58   4.78   2.18   4.53   3.72   3.25
+XOR      0.93   2.80   1.62   1.70   7.82   0.66   1.14   1.47   1.66   5.28   2.51
+=======  =====  =====  =====  =====  =====  =====  =====  =====  =====  =====  =====
+
+Without mismatch the same benches give 0.68% and 0.45%. So at 12.5 MHz the
+threshold spread of the devices, not the layout, sets the NED of both cells,
+as the review of the plan found with eight samples of an earlier AND (0.55 to
+7.3%, mean 3.2%). Which devices matter, and by how much a larger W times L
+helps, has not been studied yet.
 
 The article's figures
 ---------------------

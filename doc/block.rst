@@ -62,3 +62,17 @@ on eight threads in four minutes with nothing else on the machine, and in six
 within a whole ``.ci/run``. A MUX2 whose S_N Metal2 run lay over the B and B_N pins
 left the router no access point at all (DRT-0073), so that version was not
 kept (Cells, Balance).
+
+The redrawn MUX2 showed a subtler case. In the block's lower rows the pin row
+lies between the CX line and the X run on Metal2, and only one Metal3 track
+there leaves room for a Via2. With one pad for each of S and S_N, each
+0.48 um from the next pad, a run with verbose output per iteration held five
+violations from the seventh iteration on, four of them Metal2 spacing between
+the select pins' access and the X run or the CX line, and had not converged
+after 29 minutes on two threads. With S's Metal1 run between the A_N and B
+pads also marked as a pin, the MUX2 left no violation after the fourth
+iteration. One Metal2 spacing violation in an AND of the lowest row then took
+the rest of the run, and the flow ended with no violation after eleven
+iterations. In the final ``make`` of this change the flow took 3 min 41 s on
+eight threads with nothing else on the machine; the two-core time is in CI
+times.

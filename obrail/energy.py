@@ -22,9 +22,9 @@ RATES = {"1p25": 1.25e6, "12p5": 12.5e6, "125": 125e6}
 STEPS_PER_PERIOD = 2000
 
 # ngspice keeps time in a double, and once one unit in its last place exceeds
-# about five minimum steps (1e-11 of the maximum step) it stops with "Timestep
-# too small" at a harmless corner. That first happens past 2.25e5 maximum
-# steps, so longer walks are cut into transients of at most MAX_STEPS.
+# about five minimum steps (1e-11 of the maximum step) a run can stop with
+# "Timestep too small" at a harmless corner. That cannot happen before 2.25e5
+# maximum steps, so longer walks are cut into transients of at most MAX_STEPS.
 MAX_STEPS = 180_000
 CONTROL_LINES = ("EVAL", "CX", "DISCHG")
 PROBES = ("v(Y)", "v(Y_N)", "i(VVPC)")

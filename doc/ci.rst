@@ -4,45 +4,42 @@ CI times
 ``.ci/run`` checks that the tools are on the machine, prints the open list,
 runs ``make test`` and then ``make``. ``make`` characterises the cells, writes
 the Verilog models and routes the block before its last step, the whole
-``signoff run``. The figures below come from two runs of ``.ci/run``, each in
-a fresh clone with an empty HOME and a copy of the shared folder beside it, on
-this machine (8 cores of an Intel Xeon at 2.0 GHz). One run was held to two
-cores with ``taskset -c 0,1`` and the other to the remaining six, and both ran
-at the same time. The Python packages were already installed, so their lines
-are pip finding them, but the klayout-pex environment was built afresh in
-each run.
+``signoff run``. The tests run on every core with pytest-xdist, one test file
+to a worker, and each ngspice run keeps one thread.
 
-==============================================  ==========  ==========
-Step                                            2 cores     6 cores
-==============================================  ==========  ==========
-``make test`` (set-up, klayout-pex, views,      280 s       270 s
+The figures below come from one run of ``.ci/run`` in a fresh clone of this
+change's main, with an empty HOME and a copy of the shared folder beside it,
+held to two cores of this machine (an 8-core Intel Xeon at 2.0 GHz) with
+``taskset -c 0,1``. The other six cores carried other work during the run, so
+the times may be a little long. The Python packages were already installed, so
+their lines are pip finding them, but the klayout-pex environment was built
+afresh.
+
+==============================================  ==========
+Step                                            2 cores
+==============================================  ==========
+``make test`` (set-up, klayout-pex, views,      204 s
 extraction and pytest)
-of which ``pytest`` (380 tests, 12 listed       216 s       216 s
+of which ``pytest`` (436 tests, 15 listed       148 s
 misses)
-characterisation, both corners, four cells      275 s       99 s
-routed block (OpenROAD and the GDS)             98 s        91 s
-``signoff run``, whole                          677 s       283 s
-``.ci/run``, total                              1332 s      745 s
-==============================================  ==========  ==========
+characterisation, both corners, four cells      254 s
+routed block (OpenROAD and the GDS)             542 s
+``signoff run``, whole                          1070 s
+``.ci/run``, total                              2076 s
+==============================================  ==========
 
-The tests run one after another, so they gain nothing from more cores. Most of
-their time goes to the function test, which walks every input transition of
-each extracted cell, to the energy bench's own tests and driven run, and to
-the runs of the kit's LVS and klayout-pex.
+Inside the sign-off run the spec check took 944 s: the energy benches at tt
+and ss with the half-step reruns at tt, the ten mismatch samples of the AND
+and of the XOR at 12.5 MHz, and the rail-balance deck and the symmetry check
+of each cell. The arcs check took 296 s and the faults 127 s, side by side
+with the spec check.
 
-Inside the sign-off run on two cores the spec check took 591 s, most of it the
-energy benches (three rates at each corner and the half-step reruns at tt),
-with the rail-balance deck and the symmetry check about 10 s a cell. The arcs
-check took 186 s, the faults 84 s, logic 78 s and DRC 40 s. On its own, with
-nothing else on the machine, the characterisation took 276 s on two cores and
-84 s on eight.
-
-The detailed router's time varies with the cells' pin access (see Routed
-block). The table above is from the layouts before the third AND and second
-XOR. With them a whole ``.ci/run`` on all eight cores took 20 min 50 s, of
-which ``make test`` took 294 s and ``make`` 956 s, the block about six minutes
-and the ``signoff run`` about ten (one run, in a fresh clone with an empty
-HOME).
-
-The plan gives CI 60 minutes on two cores. A whole run took about 22 on two
-cores before the third AND; it has not been measured on two cores since.
+Against the plan's lines, the whole run takes 35 of the 60 minutes. The
+tests on both cores took 148 s against 216 s one after another before. The
+block's detailed router is now the largest single step after the spec
+check; on eight threads with nothing else on the machine it took 3 min 41 s
+(Routed block). The mismatch samples, new in this change, add twenty runs of
+the AND and XOR at 12.5 MHz to the spec check. The plan's 45-minute gate leaves
+about 10 minutes for the parts still to come (the study, the enable driver,
+the MUX2 select variant and the tap and end cells), against the 11 minutes
+that the plan gives them, so runs must be shared before they land.

@@ -11,6 +11,13 @@ over S on Metal1, and S carries the same Metal1 and contacts on its own side.
 The stubs and tails on both nets level their coupling to VPC and to the Y and
 Y_N sides. Their lengths were set with the rails deck and the energy bench, and
 they keep the two nets equal on every layer.
+
+The outer data pads (A, B_N) have nothing under them, so they couple to the
+n-well (VPC) and to the output rail of their side, where the inner pads sit
+over the S run. A CX poly stub below each outer pad shields it. The CX line
+is driven from its own source, so this coupling costs the power clock
+nothing. The stub stays off Metal1, because CX Metal1 there becomes a pin
+shape beside the data pad and slowed the block's detailed router.
 """
 
 from . import latch
@@ -55,6 +62,8 @@ S_N_TAIL_Y = 4.775
 X_RUN_Y = 6.25           # Metal2 run joining the three X contacts
 NY_RUN_Y = 6.66          # Metal1 from NY to its Cx strip
 CX_JOG_Y = 4.80
+CX_SHIELD_Y = 5.20       # poly under the outer pads
+CX_SHIELD_END = 1.80
 
 
 def draw(canvas, width):
@@ -100,6 +109,9 @@ def draw(canvas, width):
         poly(canvas, gate, CX_JOG_Y, pad, CX_JOG_Y)
         poly(canvas, pad, CX_JOG_Y, pad, phase["CX"])
         line_contact(canvas, pad, phase["CX"])
+
+        # CX poly shield under the outer data pad
+        poly(canvas, gate, CX_SHIELD_Y, c + side * CX_SHIELD_END, CX_SHIELD_Y)
 
         # EVAL contact over the Cx strip, riser outside Y
         pad = c + side * EVAL_PAD_X

@@ -169,8 +169,23 @@ layer. Mirroring alone is not enough, because each select net must also couple
 equally to the Y and Y_N sides and to VPC (each aF of select-to-VPC difference
 costs about 1.4 aJ at 1.25 MHz, and the deck does not see it). A stub on S
 down over the n-well, a short stub on S_N beside its inner gate and Metal1
-tails down both outer select gates level those couplings to 87.2 and 87.7 aF.
+tails down both outer select gates level those couplings to 84.5 and 82.9 aF.
 Their lengths were set with the deck and the energy bench.
+
+The data rails are not mirror images of their complements: the mirror maps A
+onto B_N, so A and B_N sit on the outer gates and A_N and B on the inner ones,
+whose pads lie over the S run. The outer pads had nothing under them and
+coupled 5 aF to the n-well, so a vector with A or B_N high cost about 23 aJ
+more at 1.25 MHz. A stub of CX poly under each outer pad, at 5.20 um from the
+CX gate to 1.80 um from the centre, takes that coupling over (2.1 aF remain).
+Coupling to CX costs the power clock nothing, because CX has its own source.
+The outer rails still couple more than the inner ones to the output rail of
+their side, to NY, to X and to CX (16.9, 14.2, 21.7 and 31.5 aF against 0,
+2.1, 9.2 and 2.4 aF). Twins of these couplings, added to the inner rails in a
+copy of the extracted netlist, left the NED where a VPC twin alone had brought
+it (0.87%), so they are not drawn. The stub is poly only: CX Metal1 there would be a
+pin shape beside the data pads, and with it the block's detailed router was
+still running after 23 minutes on two threads.
 
 S's Metal1 run between the A_N and B pads is a pin as well as its pad. In the
 block's lower rows the pin row lies between the CX line and the X run on
@@ -210,9 +225,10 @@ template therefore ends just above the n-well tap, at 4.55 um instead of
 5.26 um (Cell template), and the cells keep their input joins out of it.
 
 The tables give each mended cell at tt. A figure in the last column comes from
-the final ``signoff run`` of this change (rails, symmetry and energy benches);
-the earlier ones come from the ``signoff run`` on that layout, or from the
-bench commands where a column says so.
+the final ``signoff run`` of this change (rails, symmetry and energy benches),
+with the mended output stage in every cell; the earlier ones come from the
+``signoff run`` on that layout, or from the bench commands where a column says
+so.
 
 ===============================  ===================================  ===================================  ===================================
 ``cssal_and2_1``                 first layout                         second layout (bench commands)       third layout
@@ -220,7 +236,7 @@ bench commands where a column says so.
 width                            15 sites, 7.20 um                    15 sites, 7.20 um                    15 sites, 7.20 um
 deck, largest spread             14.55%, rising total, AB=11 vs 00    0.92%, rising total, AB=11 vs 10     0.82%, falling total, AB=00 vs 11
 deck, layers over limit          3 (A/A_N GatPoly, NY/NY_N M1, M2)    1 (A/A_N GatPoly)                    0
-NED 1.25 / 12.5 / 125 MHz        13.59 / 12.55 / 18.02%               0.65 / 0.63 / 10.84%                 0.77 / 0.65 / 8.99%
+NED 1.25 / 12.5 / 125 MHz        13.59 / 12.55 / 18.02%               0.65 / 0.63 / 10.84%                 0.77 / 0.68 / 8.77%
 ===============================  ===================================  ===================================  ===================================
 
 The second layout gave the EVAL riser a twin and the NY and NY_N runs equal
@@ -236,9 +252,9 @@ coupling of A to VPC from 56.7 to 18.3 aF (A_N 16.2 and 6.4 aF).
 ``cssal_xor2_1``                 first layout                         second layout
 ===============================  ===================================  ===================================
 width                            15 sites, 7.20 um                    15 sites, 7.20 um
-deck, largest spread             9.72%, rising total, AB=11 vs 00     0.81%, rising total, AB=11 vs 10
+deck, largest spread             9.72%, rising total, AB=11 vs 00     0.80%, rising total, AB=11 vs 10
 deck, layers over limit          4                                    0
-NED 1.25 / 12.5 / 125 MHz        4.16 / 3.29 / 10.40%                 0.49 / 0.50 / 8.24%
+NED 1.25 / 12.5 / 125 MHz        4.16 / 3.29 / 10.40%                 0.48 / 0.45 / 7.84%
 ===============================  ===================================  ===================================
 
 In the first XOR, N1 and N1_N crossed the cell on two Metal2 levels, and the
@@ -247,30 +263,31 @@ second layout is the one under Networks. Its lower N1 run sits 0.21 um above
 the pin vias' Metal2 (Routed block), and A and A_N couple 8.7 and 3.6 aF to
 VPC.
 
-===============================  ===================================  ===================================
-``cssal_mux2_1``                 first layout                         second layout
-===============================  ===================================  ===================================
-width                            15 sites, 7.20 um                    15 sites, 7.20 um
-deck, largest spread             1.52%, rising to active S, 000/011   1.40%, rising to active S, 000/011
-deck, layers over limit, cuts    2 (S/S_N GatPoly, Metal1), 1         2 (S/S_N GatPoly, Metal1), 1
-NED at tt                        no figure (bench fails)              no figure (bench fails)
+===============================  ===================================  ===================================  ===================================
+``cssal_mux2_1``                 first layout                         second layout                        third layout
+===============================  ===================================  ===================================  ===================================
+width                            15 sites, 7.20 um                    15 sites, 7.20 um                    15 sites, 7.20 um
+deck, largest spread             1.52%, rising to active S, 000/011   1.40%, rising to active S, 000/011   0.75%, rising to active A or B
+deck, layers over limit, cuts    2 (S/S_N GatPoly, Metal1), 1         2 (S/S_N GatPoly, Metal1), 1         0, 0
+NED at tt                        no figure (bench fails)              no figure (bench fails)              0.96 / 0.78 / 3.16%
 NED at T/2000 (bench commands)   2.32 / 1.94 / 3.59%                  1.51 / 1.25 / 3.28%
-===============================  ===================================  ===================================
+===============================  ===================================  ===================================  ===================================
 
-The MUX2 is not mended. Its second layout only raises the S_N Metal1 run to
-5.14 um, clear of the n-well tap, and stands on the lowered band. S and S_N
-are still drawn differently: S is a poly run with one pin on the centre line,
-S_N a pin on each gate joined on Metal1, and S_N couples 46 aF to VPC against
-28 aF for S. A version with a pad on every select gate and both select lines
-on Metal2 runs across the cell matched S and S_N on every layer and gave
-0.90 / 0.78 / 3.85% (bench commands), but the S_N run on the pin row covered
-the B and B_N pins, and the block's router found no access point on them, so
-it was not kept. Its deck also read 4.64%, because the S_N run sat 0.47 um
-under the X run. The tt bench still fails at its half-step rerun: ngspice
-stops with "Timestep too small" at 506 ns of the 125 MHz run, where DISCHG
-reaches 0, VPC starts to rise and the output latch starts to resolve. It
-stops there on the schematic as well. On the extracted netlist it also stopped
-there with backward Euler and with tighter tolerances, and a cycle later with
-the DISCHG corner moved by 0.1 ps. With VSS tied to ground instead of a 0 V
-source the schematic finished, but the extracted netlist stopped at the same
-instant on the S_N source.
+The first two layouts drew S and S_N differently: S was a poly run with one
+pin on the centre line, S_N a pin on each gate joined on Metal1, and S_N
+coupled 46 aF to VPC against 28 aF for S. The third layout is the one under
+Networks. Twisting the pair with one crossing on the centre line and an identical
+hop on the other line, as first planned, gave the same metal on both nets but
+a deck of 1.65% and a NED of 1.28% at 12.5 MHz, because S's low Metal1 coupled
+50 aF to Y. The stubs and tails of the final version were then set with the
+deck and the bench. The shared output stage was mended at the same time, which
+moved the MUX2's NED at 1.25 MHz from 0.95% to 1.13%, and the CX poly under
+the outer data pads brought it back to 0.96%. A larger shield with CX Metal1
+under the pads gave 0.63 / 0.49 / 3.09%, but its Metal1 became pin shapes
+beside the data pads, and the block's router had not finished after
+23 minutes on two threads, so it is not drawn. The margin at 1.25 MHz is
+therefore small (0.04 points).
+
+Until the bench cut long walks into pieces (Energy study, Long walks), its
+half-step rerun of the MUX2 at 125 MHz stopped with "Timestep too small" at
+506 ns, so none of the first two layouts had a figure at tt.

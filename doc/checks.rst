@@ -68,7 +68,7 @@ Cell               cap (%)     layers     where the largest spread is
 ``cssal_buf_1``    0.36        0          rising total, 3272.6 aF (A=0) against 3260.8 aF (A=1)
 ``cssal_and2_1``   0.82        0          falling total, 6.47 fF (AB=00) against 6.42 fF (AB=11)
 ``cssal_xor2_1``   0.80        0          rising total, 5.59 fF (AB=11) against 5.55 fF (AB=10)
-``cssal_mux2_1``   0.75        0          rising set to the active A or B rail, 31.3 aF against 0
+``cssal_mux2_1``   0.75        0          rising set to the active A or B rail, 31.2 aF against 0
 =================  ==========  =========  ==========================================================
 
 Every cell has equal cut counts on every named pair. The AND's first layout

@@ -68,7 +68,7 @@ First review
      - A 5% agreement of two integrals of the same vectors says nothing of step error.
      - minor
      - A half-step rerun must move no NED by more than 0.1 points.
-     - ``step_shift_pp`` is 0.014, 0.013, 0.006 and 0.013 points for the buffer, AND, XOR and MUX2 at tt in the final ``signoff run`` of this change.
+     - ``step_shift_pp`` is 0.014, 0.013, 0.006 and 0.010 points for the buffer, AND, XOR and MUX2 at tt in the final ``signoff run`` of this change.
    * - R11
      - The article's table rounds energies to 0.01 fJ, so a fixed 0.01 point tolerance lists correct rows as misses.
      - minor

@@ -62,8 +62,8 @@ Cell                        Corner  NED 1.25 / 12.5 / 125 (%)  NSD (%)          
 ``cssal_and2_1``            ss      0.89 / 0.68 / 15.35
 ``cssal_xor2_1``            tt      0.48 / 0.45 / 7.84         0.20 / 0.21 / 3.18     2.67 / 2.01 / 10.81
 ``cssal_xor2_1``            ss      0.47 / 0.46 / 14.25
-``cssal_mux2_1``            tt      1.13 / 0.92 / 3.28         0.36 / 0.29 / 1.03     6.09 / 4.89 / 4.33
-``cssal_mux2_1``            ss      1.09 / 0.82 / 7.37
+``cssal_mux2_1``            tt      0.96 / 0.78 / 3.16         0.31 / 0.25 / 1.02     6.08 / 4.88 / 4.34
+``cssal_mux2_1``            ss      1.00 / 0.69 / 7.24
 schematic ``cssal_and2_1``  tt      0.047 / 0.067 / 6.67       0.021 / 0.028 / 1.89   3.59 / 3.26 / 6.98
 ==========================  ======  =========================  =====================  =========================
 
@@ -77,14 +77,15 @@ every NED grows, as the review of the plan found. The energies of the control
 lines and of the inputs come out negative in every cell, so these lines take
 back more than they give in a cycle; this is measured and not yet explained.
 
-The MUX2 with its select pair drawn alike meets its rows at 12.5 and 125 MHz
-but misses at 1.25 MHz by 0.13 points. Its output value is balanced (the mean
-energy of the vectors with Y = 1 and Y = 0 differs by 1 aJ), and what is left
-comes from the data rails: A and B_N sit on the outer gates of the strip and
-couple more to the output rail of their side, to NY, X and CX than A_N and B,
-so a vector with A high costs about 23 aJ more and one with B_N high about
-22 aJ more. The half-step rerun at 125 MHz now completes (Long walks), and
-moves no NED by more than 0.013 points.
+The MUX2, with its select pair drawn alike and CX poly under its outer data
+pads (Cells, Networks), meets every NED row at tt, at 1.25 MHz by 0.04 points.
+Before the poly shields it measured 1.13%: its output value was balanced (the
+mean energy of the vectors with Y = 1 and Y = 0 differed by 1 aJ), but a
+vector with A or B_N high cost about 23 aJ more, because those pads coupled
+5 aF to the n-well. The half-step rerun at 125 MHz now completes (Long walks)
+and moves no NED by more than 0.010 points. Its NED of all lines together
+stays at 4 to 6%, higher than the other cells', because it has three input
+pairs on the previous stage's power clock.
 
 Driven by real buffers
 ----------------------
@@ -125,8 +126,8 @@ Cross-checks
 Check                                                    buffer      AND         XOR         MUX2
 =======================================================  ==========  ==========  ==========  ==========
 ngspice's integral against our trapezoid sum (%)         0.022       0.020       0.014       0.021
-largest change of an NED at half the step, tt (points)   0.014       0.013       0.006       0.013
-lowest high level of a rail in hold, tt and ss (% VDD)   98.96       98.84       98.74       98.95
+largest change of an NED at half the step, tt (points)   0.014       0.013       0.006       0.010
+lowest high level of a rail in hold, tt and ss (% VDD)   98.96       98.84       98.74       98.94
 =======================================================  ==========  ==========  ==========  ==========
 
 ``tests/test_energy.py`` holds the integration against two hand values on an

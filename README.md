@@ -31,7 +31,7 @@ Every figure not met stands on the open list, `signoff/pending`.
 The two commands do all the set-up:
 
     make          # build the views and run the whole sign-off
-    make test     # build, extract and run the tests
+    make test     # build, extract and run the tests on every core
 
 `make` rebuilds the netlists from the schematics, the GDS and LEF from the
 generators (under `build/`, never committed), extracts the cells with
@@ -55,8 +55,9 @@ and the SyAL and no-Cx ANDs are not measured yet.
 
 The project needs these tools on the machine: xschem, ngspice, Magic, Netgen,
 KLayout with its Python module, OpenROAD, the IHP SG13G2 kit under `$PDK_ROOT`,
-and `signoff`. Python 3.11 with `klayout`, `networkx`, `numpy` and `pytest` runs the
-generators and tests; both make commands install these packages with pip.
+and `signoff`. Python 3.11 with `klayout`, `networkx`, `numpy`, `pytest` and
+`pytest-xdist` runs the generators and tests; both make commands install these
+packages with pip.
 
 `signoff` is the project's sign-off. It is configured in `signoff/obrail.toml`,
 which includes the locked limits `signoff/obrail.limits.toml`. Only a run whose

@@ -126,8 +126,12 @@ def check_ports(netlist: Path, cell: str, lines: Sequence[str] | None = None) ->
         return
     missing = [port for port in expected if port not in found]
     extra = [port for port in found if port not in expected]
-    detail = "; ".join(part for part in (f"missing {' '.join(missing)}" * bool(missing),
-                                         f"extra {' '.join(extra)}" * bool(extra)) if part) or "out of order"
+    parts = []
+    if missing:
+        parts.append("missing " + " ".join(missing))
+    if extra:
+        parts.append("extra " + " ".join(extra))
+    detail = "; ".join(parts) or "out of order"
     raise ngspice.SimulationError(f"{netlist}: ports {' '.join(found)} are not {' '.join(expected)} ({detail})")
 
 

@@ -7,10 +7,11 @@ the Verilog models and routes the block before its last step, the whole
 ``signoff run``. The tests run on every core with pytest-xdist, one test file
 to a worker, and each ngspice run keeps one thread.
 
-The figures below come from one run of ``.ci/run`` in a fresh clone of this
-change's main, with an empty HOME and a copy of the shared folder beside it,
-held to two cores of this machine (an 8-core Intel Xeon at 2.0 GHz) with
-``taskset -c 0,1``. The other six cores carried other work during the run, so
+The figures below come from one run of ``.ci/run`` in a fresh clone of main
+as it stood before the MUX2's last change (CX poly under its outer data pads,
+which leaves its LEF as it was), with an empty HOME and a copy of the shared
+folder beside it, held to two cores of this machine (an 8-core Intel Xeon at
+2.0 GHz) with ``taskset -c 0,1``. The other six cores carried other work during the run, so
 the times may be a little long. The Python packages were already installed, so
 their lines are pip finding them, but the klayout-pex environment was built
 afresh.
@@ -43,3 +44,7 @@ the AND and XOR at 12.5 MHz to the spec check. The plan's 45-minute gate leaves
 about 10 minutes for the parts still to come (the study, the enable driver,
 the MUX2 select variant and the tap and end cells), against the 11 minutes
 that the plan gives them, so runs must be shared before they land.
+
+A later run on all eight cores, on the main of this change with that last
+MUX2 change, took 14 min 3 s in all: ``make test`` 177 s, of which pytest
+123 s, and ``make`` 665 s, of which the block about 4 minutes.

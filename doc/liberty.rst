@@ -33,6 +33,12 @@ moving the other way, because the inputs of a dual-rail cell switch as pairs
 states of the other input pairs in which the edge moves the output. The XOR and
 the select arcs of the MUX2 are non-unate, the rest positive-unate.
 
+Driven by another of our cells, the falling rail of a pair leads the rising
+one, and an output falls only when the complement rail of its input rises.
+Along a chain the tables' falling arrivals, and the Verilog fall delays, are
+therefore early. The rising arrival, the later rail of each pair, is timed
+right.
+
 Method
 ------
 
@@ -52,6 +58,10 @@ load on each rail (pF)  0.0005, 0.001, 0.002, 0.004, 0.008, 0.016, 0.032
 
 A CSSAL input rail is about 1 fF, so the load axis reaches a fan-out of about
 thirty, and the slew axis covers the cells' own output slews at both corners.
+The load axis describes static mode. The adiabatic figures are for 2 fF on
+each output rail, and in adiabatic mode at ss and 125 MHz, loads toward the
+upper end of the axis leave the high rail below 90% of VDD in hold.
+
 Delays are measured at 50% and slews from 20% to 80%. Where an arc has more
 than one side state, the slowest one sets both the delay and the slew of the
 table. The time step is at most 25 ps, or 2 ps per fF of load where that is

@@ -114,6 +114,11 @@ extraction of this change wrote. On the AND's first layout the same run gave
 12.84% driven against 12.55% with ideal sources, with the same grouping of
 energies, so that imbalance was the AND's own.
 
+Driven and loaded by other CSSAL cells, the energy depends more on the data,
+and the NED rows are not met. The MUX2 misses 1% at 1.25 and 12.5 MHz, the AND
+and XOR miss 10% at 125 MHz, and a buffer that drives a cell misses 1%, as the
+buffers of the run above do.
+
 ``make plots`` draws the power-clock current of every cell over the whole
 walk at each rate, with the cycles of the worst and best transitions marked,
 under ``build/plots/``. When a bench fails it still draws every other plot
@@ -122,13 +127,13 @@ before it reports the failure. It was not run on this change.
 Cross-checks
 ------------
 
-=======================================================  ==========  ==========  ==========  ==========
-Check                                                    buffer      AND         XOR         MUX2
-=======================================================  ==========  ==========  ==========  ==========
-ngspice's integral against our trapezoid sum (%)         0.022       0.020       0.014       0.021
-largest change of an NED at half the step, tt (points)   0.014       0.013       0.006       0.010
-lowest high level of a rail in hold, tt and ss (% VDD)   98.96       98.84       98.74       98.94
-=======================================================  ==========  ==========  ==========  ==========
+============================================================================  ==========  ==========  ==========  ==========
+Check                                                                         buffer      AND         XOR         MUX2
+============================================================================  ==========  ==========  ==========  ==========
+ngspice's integral against our trapezoid sum (%)                              0.022       0.020       0.014       0.021
+largest change of an NED at half the step, tt (points)                        0.014       0.013       0.006       0.010
+lowest high level of a rail in the middle half of hold, tt and ss (% VDD)     98.96       98.84       98.74       98.94
+============================================================================  ==========  ==========  ==========  ==========
 
 ``tests/test_energy.py`` holds the integration against two hand values on an
 RC load (RC/tau = 0.01) driven by the template's ramps: the cycle energy of
@@ -331,9 +336,9 @@ our MUX2 against the kit's MUX2  0.69      0.84      1.10
 Ratios of the means in the table above.
 
 Our four cells keep their power-clock energy within 1% over every transition at
-1.25 and 12.5 MHz, and the kit's cells vary by more than their mean (NSD 79 to
-128%), as a static cell must: it draws from VDD only when its output or an
-inner node rises. The SyAL AND lies between, with NSD of 19.3 / 21.0 / 23.3%.
+1.25 and 12.5 MHz, on the bench's ideal input ramps with 2 fF on each rail, and
+the kit's cells vary by more than their mean (NSD 79 to 128%), as a static cell
+must: it draws from VDD only when its output or an inner node rises. The SyAL AND lies between, with NSD of 19.3 / 21.0 / 23.3%.
 
 Its schematic (one run of the bench on ``netlist/syal_and2_1.spice``) gives NED
 of 34.39 / 34.47 / 41.61% against 35.32 / 38.11 / 46.03% extracted, so the

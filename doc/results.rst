@@ -336,9 +336,10 @@ our MUX2 against the kit's MUX2  0.69      0.84      1.10
 Ratios of the means in the table above.
 
 Our four cells keep their power-clock energy within 1% over every transition at
-1.25 and 12.5 MHz, on the bench's ideal input ramps with 2 fF on each rail, and
-the kit's cells vary by more than their mean (NSD 79 to 128%), as a static cell
-must: it draws from VDD only when its output or an inner node rises. The SyAL AND lies between, with NSD of 19.3 / 21.0 / 23.3%.
+1.25 and 12.5 MHz on the bench's ideal input ramps, and the kit's cells vary by
+more than their mean (NSD 79 to 128%), as a static cell must: it draws from VDD
+only when its output or an inner node rises. The SyAL AND lies between, with
+NSD of 19.3 / 21.0 / 23.3%.
 
 Its schematic (one run of the bench on ``netlist/syal_and2_1.spice``) gives NED
 of 34.39 / 34.47 / 41.61% against 35.32 / 38.11 / 46.03% extracted, so the
